@@ -1,0 +1,1 @@
+"""Post-processors for the Jervale benches."""
