@@ -38,11 +38,13 @@ check-generated: build
 	@if git rev-parse --git-dir >/dev/null 2>&1; then \
 	    git diff --exit-code -- $(GENERATED) || { echo "generated files differ from the committed ones"; exit 1; }; \
 	fi
+	$(PYTHON) -m doe check
 
 test: check-generated test-unit signoff
 
 doe:
-	$(PYTHON) -m doe
+	$(PYTHON) -m doe run
+	$(PYTHON) -m doe apply
 
 clean:
 	rm -rf build

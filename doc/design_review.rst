@@ -26,10 +26,10 @@ rows 11 and 12 from a second reading of the plan.
        the far end of the array gives WLOFF, and only then do the latches open,
        WE_P fall, the bitlines return high and precharge start.
      - ``macro_rw`` with inputs launched 0.3 ns after CLK rising and opposite
-       data in adjacent words. ``ctrl_timing`` prints ``wl_low_margin_ns``,
-       the least time from every wordline below 10 % of VDD to the first
-       bitline rise or latch output move (run at tt, ss and ff while
-       designing; every-corner row pending).
+       data in adjacent words. The row ``wordlines_low_first`` holds
+       ``ctrl_timing.wl_low_margin_ns``, the least time from every wordline
+       below 10 % of VDD to the first write bitline rise or latch output move,
+       at or above 0 at every corner.
    * - 2
      - The DOE ran at typical, where leakage is about a hundredth of its value
        at the limit's condition, so no leakage constraint bound and the
@@ -61,8 +61,10 @@ rows 11 and 12 from a second reading of the plan.
      - Rules name the devices. The keeper loses by 5x at ss and at slow NMOS,
        fast PMOS cold, and by 2x at 3 sigma each way, and holds at ff hot and
        fast NMOS, slow PMOS hot.
-     - ``read_access`` at every corner, the fs corner at -40 C included. A
-       keeper contention bench with cells and keepers at 3 sigma is pending.
+     - ``read_access`` at every corner, the fs corner at -40 C included. The
+       keeper's contention and hold at every corner and its 3-sigma case come
+       from the sizing runs in ``benches/sizing/`` (``doc/column.md``), which
+       CI does not run. A sign-off row for them is pending.
    * - 5
      - All mismatch samples of a DOE trial ran in one ngspice process, where the
        kit's mismatch is drawn once when the netlist is read, so every sigma was
@@ -78,8 +80,9 @@ rows 11 and 12 from a second reading of the plan.
      - moderate
      - SAE is a latch, set by the replica and reset only in precharge, and it
        gates RWLEN.
-     - ``ctrl_timing`` prints ``sae_edges``, the SAE rising edges in a read
-       cycle. ``macro_rw`` at every corner.
+     - The row ``sae_once`` holds ``ctrl_timing.sae_edges``, the SAE rising
+       edges in a read cycle, at exactly 1 at every corner. ``macro_rw`` at
+       every corner.
    * - 7
      - Address 8 decoded onto row 0 still read back 512 good bits, because in a
        checkerboard and its inverse rows of equal parity hold equal data.
@@ -87,8 +90,8 @@ rows 11 and 12 from a second reading of the plan.
      - ``macro_rw`` runs in march order: write the checkerboard ascending, read
        each word and write its inverse, read the inverse.
      - ``tests/test_march.py`` checks that every read of the schedule follows a
-       write of the same word. A planted fault that drops A3 in the predecoder
-       is pending.
+       write of the same word. The planted fault ``decoder_drop_a3`` reads A3
+       as 0 in the predecoder and must fail ``function_typical``.
    * - 8
      - The write margin bench swept WBL only, so the other side's devices and
        their mismatch were never tested.
@@ -120,7 +123,12 @@ rows 11 and 12 from a second reading of the plan.
      - VREF and the replica trip are set so that RBL at SAE lies below VREF
        by six offset sigmas for a 4-sigma weak cell against a 3-sigma strong
        replica.
-     - Pending: a mismatch run of this margin at every corner.
+     - The row ``read0_weak_cell`` at every corner and both temperature ends:
+       ``read_access.read0_weak_factor``, how many times slower than the
+       replica a data cell may discharge and still lie 36 mV below VREF at
+       SAE, must be at least 1.7. The read current spread behind 1.7 comes
+       from a 30-sample mismatch run at slow NMOS, fast PMOS, -40 C
+       (``doc/column.md``).
    * - 12
      - Only the data column is drawn and extracted, but the replica, which
        sets most of the access time, keeps estimated wire loads. A replica

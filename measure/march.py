@@ -5,10 +5,14 @@
     python3 measure/march.py check NAME [FILE]    count good bits in a wrdata file
 """
 
-import math
 import os
 import pathlib
 import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure.wrdata import DataError, read_table  # noqa: E402
 
 WORDS = 16
 BITS = 16
@@ -22,7 +26,7 @@ SAMPLE_LEAD_NS = 0.5
 SOURCE_OHMS = 1000
 
 
-class MeasureError(Exception):
+class MeasureError(DataError):
     pass
 
 
@@ -44,12 +48,32 @@ def march():
     return cycles
 
 
+def lfsr_step(state):
+    """One shift of a 16-bit maximal Fibonacci LFSR (taps 16, 14, 13, 11)."""
+    feedback = (state ^ (state >> 2) ^ (state >> 3) ^ (state >> 5)) & 1
+    return (state >> 1) | (feedback << 15)
+
+
+def lfsr_words(count, seed=0xACE1):
+    """Successive 16-bit words of the LFSR, 16 shifts apart."""
+    state = seed
+    words = []
+    for _ in range(count):
+        words.append(state)
+        for _ in range(BITS):
+            state = lfsr_step(state)
+    return words
+
+
 def alternating():
-    """Reads and writes in turn, every address and data bit toggling."""
+    """Writes and reads in turn, each read returning the word just written.
+
+    Data come from a fixed-seed LFSR, so about half the data bits change
+    between writes and about half of each read's bits are 0.
+    """
     cycles = []
-    for step in range(8):
+    for step, data in enumerate(lfsr_words(8)):
         word = (5 * step) % WORDS
-        data = checkerboard(step, inverse=bool(step % 2))
         cycles.append(("write", word, data))
         cycles.append(("read", word, data))
     return cycles
@@ -123,47 +147,6 @@ def stimulus(name):
     return "\n".join(lines) + "\n"
 
 
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: too few lines")
-    names = [name.lower() for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
-
-
-def value_at(times, values, t):
-    if t < times[0] or t > times[-1]:
-        raise MeasureError(f"sample at {t * 1e9:.2f} ns lies outside the run")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span <= 0:
-        return values[low]
-    share = (t - times[low]) / span
-    return values[low] + share * (values[high] - values[low])
-
-
 def output_name(columns, bit):
     for name in (f"v(q{bit})", f"q{bit}"):
         if name in columns:
@@ -178,16 +161,18 @@ def count_good_bits(columns, cycles, vdd):
     """
     if "time" not in columns:
         raise MeasureError("no time column")
-    times = columns["time"]
-    if any(b <= a for a, b in zip(times, times[1:])):
+    times = np.asarray(columns["time"])
+    if np.any(np.diff(times) <= 0):
         raise MeasureError("time does not increase")
     good = 0
     for cycle, (op, _word, expected) in enumerate(cycles):
         if op != "read":
             continue
         t = sample_ns(cycle) * 1e-9
+        if t < times[0] or t > times[-1]:
+            raise MeasureError(f"sample at {t * 1e9:.2f} ns lies outside the run")
         for bit in range(BITS):
-            level = value_at(times, columns[output_name(columns, bit)], t)
+            level = np.interp(t, times, columns[output_name(columns, bit)])
             want = (expected >> bit) & 1
             if want and level > 0.9 * vdd:
                 good += 1
@@ -211,13 +196,13 @@ def main(argv):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
-    good = count_good_bits(read_wrdata(path), schedule(name), vdd)
+    good = count_good_bits(read_table(path), schedule(name), vdd)
     print(f"bits_ok = {good}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except MeasureError as error:
+    except DataError as error:
         print(f"march: {error}", file=sys.stderr)
         sys.exit(1)

@@ -56,6 +56,23 @@ def test_checkerboard_alternates_by_word_and_bit():
     assert march.checkerboard(0, inverse=True) == 0x5555
 
 
+def test_lfsr_is_maximal():
+    state, seen = 0xACE1, set()
+    while state not in seen:
+        seen.add(state)
+        state = march.lfsr_step(state)
+    assert state == 0xACE1 and len(seen) == 65535 and 0 not in seen
+
+
+def test_power_schedule_alternates_and_toggles_data():
+    cycles = march.alternating()
+    assert [op for op, _w, _v in cycles] == ["write", "read"] * 8
+    writes = [value for op, _w, value in cycles if op == "write"]
+    toggles = [bin(a ^ b).count("1") for a, b in zip(writes, writes[1:])]
+    assert 4 <= min(toggles) and max(toggles) <= 12
+    assert len({word for _op, word, _v in cycles}) == 8
+
+
 def test_ideal_run_counts_every_bit():
     cycles = march.march()
     assert march.count_good_bits(ideal_outputs(cycles), cycles, VDD) == 512
@@ -93,12 +110,12 @@ def test_missing_column_and_short_run_fail():
     cycles = march.march()
     columns = ideal_outputs(cycles)
     del columns["v(q7)"]
-    with pytest.raises(march.MeasureError):
+    with pytest.raises(march.DataError):
         march.count_good_bits(columns, cycles, VDD)
     columns = ideal_outputs(cycles)
     keep = len(columns["time"]) // 2
     columns = {name: values[:keep] for name, values in columns.items()}
-    with pytest.raises(march.MeasureError):
+    with pytest.raises(march.DataError):
         march.count_good_bits(columns, cycles, VDD)
 
 
@@ -114,24 +131,24 @@ def test_file_round_trip_and_garbled_files(tmp_path):
     cycles = march.march()
     good = tmp_path / "good.dat"
     write_columns(good, ideal_outputs(cycles))
-    assert march.count_good_bits(march.read_wrdata(good), cycles, VDD) == 512
+    assert march.count_good_bits(march.read_table(good), cycles, VDD) == 512
 
     garbled = tmp_path / "garbled.dat"
     text = good.read_text().splitlines()
     text[40] = text[40].replace("e", "x", 1)
     garbled.write_text("\n".join(text))
-    with pytest.raises(march.MeasureError):
-        march.read_wrdata(garbled)
+    with pytest.raises(march.DataError):
+        march.read_table(garbled)
 
     ragged = tmp_path / "ragged.dat"
     text = good.read_text().splitlines()
     text[41] = " ".join(text[41].split()[:-1])
     ragged.write_text("\n".join(text))
-    with pytest.raises(march.MeasureError):
-        march.read_wrdata(ragged)
+    with pytest.raises(march.DataError):
+        march.read_table(ragged)
 
-    with pytest.raises(march.MeasureError):
-        march.read_wrdata(tmp_path / "absent.dat")
+    with pytest.raises(march.DataError):
+        march.read_table(tmp_path / "absent.dat")
 
 
 def test_command_line_fails_without_input(tmp_path):
