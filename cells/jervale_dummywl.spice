@@ -24,7 +24,7 @@ XMDN2 DOFF DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 * output buffer
 XMB1P DOFFB DOFF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ small first stage
 XMB1N DOFFB DOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ small first stage
-XMB2P WLOFF DOFFB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the run back to control
-XMB2N WLOFF DOFFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the run back to control
+XMB2P WLOFF DOFFB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the run back to control
+XMB2N WLOFF DOFFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives the run back to control
 CWLOFF WLOFF VSS 14f $ wire estimate: 70 um met1 back across the array at 0.2 fF/um
 .ends

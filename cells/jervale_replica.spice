@@ -20,8 +20,11 @@ Xcell13 VDD RWL13 VDD VSS RBLR VDD VSS jervale_bitcell
 Xcell14 VDD RWL14 VDD VSS RBLR VDD VSS jervale_bitcell
 Xcell15 VDD RWL15 VDD VSS RBLR VDD VSS jervale_bitcell
 
-* discharging cell held at QB high, read on every cycle by RWLD
-Xdummy VDD RWLD VSS VDD RBLR VDD VSS jervale_bitcell
+* two discharging cells held at QB high, read on every cycle by RWLD
+* The replica bitline falls twice as fast as a data bitline, so SAE fires while
+* a column reading 0 is still well above ground.
+Xdummy0 VDD RWLD VSS VDD RBLR VDD VSS jervale_bitcell
+Xdummy1 VDD RWLD VSS VDD RBLR VDD VSS jervale_bitcell
 
 * periphery
 Xpre RBLR PCHB VDD VSS jervale_rblpre

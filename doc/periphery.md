@@ -4,14 +4,17 @@ The periphery turns CLK, WE, A0..A3 and D0..D15 into one wordline pulse a cycle,
 
 ## Phase clock and input latches
 
-The cycle in jervale_ctrl hangs off two NOR gates. PH = NOR(CLK, not WLOFF) is high only when CLK is low and the dummy wordline detector reports every wordline low, and it drives PCHB low (precharge) and resets the SAE latch. PRE0 = NOR(CLK, not WLOFF, WE_P) opens the 21 input latches, so in a write cycle they also wait until WE_P has fallen. CLK rising pulls both gates low through a single NMOS each, so the latches are shut within 0.13 ns of CLK at tt, ahead of the inputs changing 0.3 ns after CLK. Each input also passes an inverter before its transmission gate, which adds one gate of hold margin.
+The cycle in jervale_ctrl hangs off three NOR gates. PH = NOR(CLK, not WLOFF) is high only when CLK is low and the dummy wordline detector reports every wordline low, and it drives PCHB low (precharge) and resets the SAE latch. PRE0 = NOR(CLK, not WLOFF, WE_P) opens the WE and address latches, so in a write cycle they also wait until WE_P has fallen. The 16 data latches have their own clock, PRED = NOR(CLK, not WLOFF, WE_P, WEN), where WEN is the WE input after its input inverter. The data latches therefore open only in a precharge phase that leads into a write, and in a read cycle DL keeps the last write data while the data latch clock pair stays still. CLK rising pulls PH, PRE0 and PRED low through a single NMOS each. PREB and PREDB are above 90 % of VDD within 0.16 ns of CLK at tt and 0.23 ns at ss, ahead of the inputs changing 0.3 ns after CLK. Each input also passes an inverter before its transmission gate, which adds one gate of hold margin.
 
-CLK falling does not start precharge by itself. If a wordline is still falling, WLOFF is still low, so precharge, WE_P and the latches all wait. The enables are gated by CLK directly, so a late wordline is switched off at CLK falling at the latest. With a 2 ns high phase at tt the order after CLK falling is: WWL0 at half swing 0.69 ns, WLOFF 1.05 ns, PCHB low 1.33 ns, WE_P low 1.58 ns, WBLB restored 1.75 ns and the latches open at 2.0 ns.
+Each latch is a transmission gate (0.42 um NMOS and 0.42 um PMOS) into the storage node, an output buffer, and a clocked keeper that takes its feedback from the buffer output (AL, DL or WEL). The keeper is off while the latch is open, so it never fights the input. There is no separate feedback inverter.
+
+CLK falling does not start precharge by itself. If a wordline is still falling, WLOFF is still low, so precharge, WE_P and the latches all wait. The enables are gated by CLK directly, so a late wordline is switched off at CLK falling at the latest. With a 2 ns high phase at tt the order after CLK falling is: WWL0 at half swing 0.82 ns, WLOFF 1.22 ns, PCHB low 1.52 ns, WE_P low 1.76 ns, the WE and address latches open at 2.14 ns and WBLB is back at half swing at 2.24 ns. The data latches stay shut there, because the next cycle reads.
 
 | Signal | High when | Drives |
 |---|---|---|
 | PH | CLK low and WLOFF high | PCHB driver, SAE latch reset |
-| PRE0, PREB | CLK low, WLOFF high and WE_P low (PREB inverted) | latch transmission gates and keepers |
+| PRE0, PREB | CLK low, WLOFF high and WE_P low (PREB inverted) | WE and address latches |
+| PRED, PREDB | as PRE0, and the WE input high (PREDB inverted) | data latches |
 | PCHB | not in precharge | 17 precharge gates, and every enable gate |
 | WE_P | PCHB high and WE latched high | 16 write drivers |
 | WWLEN | write, from PCHB rising until the delay chain ends it | 17 row drivers |
@@ -22,7 +25,7 @@ The enables take PCHB from the PCHB output node itself, so no wordline can rise 
 
 ## Write pulse
 
-S = PCHB and WEL and CLK starts the pulse, and WWLEN = S and not DONE, where DONE is S through a delay chain. The chain has four slow stages, each a 0.42/1.35 um NMOS pulling down a 1.0/2.0 um MOS gate load, with an ordinary inverter after each. Only the rising edge of S is slow. Every slow stage has its own reset PMOS driven straight from S, so the chain is back at rest within 0.4 ns of S falling even at ss, and a short precharge phase cannot shorten the next pulse. The pulse at WWL is longest at fast-N slow-P, 105 C (kit sf), at 4.2 ns, under the 5 ns limit, and shortest at ff, at 2.6 ns.
+S = PCHB and WEL and CLK starts the pulse, and WWLEN = S and not DONE, where DONE is S through a delay chain. The chain has two slow stages, each a 0.42/2.8 um NMOS pulling down a 1.0/2.0 um MOS gate load, with an ordinary inverter after each. Only the rising edge of S is slow. Two long stages swing about half the charge of the four short stages used before, for the same delay. Each slow stage has its own reset PMOS driven straight from S, so the chain is back at rest within 0.62 ns of S falling even at ss, and a short precharge phase cannot shorten the next pulse. The pulse at WWL is longest at fast-N slow-P, 105 C (kit sf), at 4.41 ns, under the 5 ns limit, and shortest at ff, at 2.76 ns.
 
 ## Read and the SAE latch
 
@@ -32,19 +35,27 @@ RWLEN = PCHB and not WEL and CLK and not SAE. RWLD is made from RWLEN by a copy 
 
 The decoder is two 2-to-4 NAND2 predecoders (A1:A0 and A3:A2) followed by a NAND2 and an inverter for each row, giving SEL0..SEL15 active high. Row r is selected when A3..A0 spell r in binary. SEL settles in the precharge phase, while both enables are low, so decoder glitches never reach a wordline.
 
-Each row driver is a NAND2 of SEL and the enable followed by one inverter, for WWL and for RWL. One stage keeps the count of off devices low in standby. The final PMOS is pfet_01v8_hvt at L = 0.25 um because it is off in standby.
+Each row driver is a NAND2 of SEL and the enable followed by one inverter, for WWL and for RWL. One stage keeps the count of off devices low in standby. The final PMOS is pfet_01v8_hvt at L = 0.25 um because it is off in standby. The enables switch every cycle into 17 drivers while SEL is static within a cycle, so the enable input of each NAND2 is small (0.7 um NMOS, 0.42 um PMOS) and the SEL NMOS is 1.5 um wide to keep the pull-down strength. RWLD is made by a copy with the same sizes.
 
 jervale_dummywl is a jervale_wldrv with SEL tied to VDD, loaded with the gate load of 17 cells (lumped MOS gates sized from the current bit cell) and 68 um of wire on each line. A NOR2 at its far end, skewed with weak series PMOS, makes WLOFF only once both dummy lines are close to ground. Note that the lumped gate load must follow the cell if its access devices change size.
 
 ## Write driver
 
-jervale_wdrv pulls one write bitline low while WE_P is high. D = 1 pulls WBLB low, so the cell stores Q = 1, and D = 0 pulls WBL low. Each pull-down is a series pair of 2.0 um NMOS with the lower one gated by WE_P. A cross-coupled pair of 0.84 um PMOS keeps the idle bitline high during the write, and two 1.5 um PMOS hold both bitlines high while WE_P is low. At tt the bitline reaches half swing about 0.1 ns after WE_P rises, well before WWL, and it is back above half swing 0.17 ns after WE_P falls.
+jervale_wdrv pulls one write bitline low while WE_P is high. D = 1 pulls WBLB low, so the cell stores Q = 1, and D = 0 pulls WBL low. Each side has a 2.0 um NMOS gated by the data, and the two sides share one 2.0 um foot NMOS gated by WE_P, because only one side conducts at a time. A cross-coupled pair of 0.84 um PMOS keeps the idle bitline high during the write, and two 0.42 um PMOS hold both bitlines high while WE_P is low. WE_P therefore sees 2.84 um of gate a column instead of 7 um. At tt the bitline reaches half swing about 0.09 ns after WE_P rises, well before WWL, and it is back above half swing 0.48 ns after WE_P falls (0.86 ns at ss), well inside the precharge phase.
 
 ## Device choices
 
 Every PMOS in these blocks is pfet_01v8_hvt. An operating point at ff, 105 C and 1.98 V gives an off pfet_01v8 at L = 0.15 um about 107 nA/um, against 0.27 nA/um for pfet_01v8_hvt at the same length and 0.5 pA/um at L = 0.25 um. The off nfet_01v8 at L = 0.15 um gives 0.1 nA/um.
 
-The standby current of these blocks at ff, 105 C and 1.98 V, averaged over the last 10 ns of a 100 ns transient with CLK held low, is about 71 nA (0.28 nA a bit): ctrl 29 nA, write drivers 26 nA, decoder 14 nA and the 17 wordline drivers 2 nA. The write drivers were still settling, because their stack nodes charge only through leakage after the last data change at 70 ns, and one driver at its operating point draws 0.5 nA. Most of the rest is the L = 0.15 um devices that are off in standby in the latches and in the wide enable, PCHB and SAE buffers. Those buffers set the read path, so we kept them short.
+The standby current of these blocks was taken at ff, 105 C and 1.98 V from a run of ctrl, decoder, 16 row drivers, the dummy wordline and 16 write drivers, with CLK held low, WE low, the odd data bits toggled until 70 ns and 20 fF on every write bitline, averaged over the last 10 ns of 100 ns. It is 27.4 nA (0.11 nA a bit), against 35.6 nA for the netlists from before the power cuts below. Most of it is the L = 0.15 um devices that are off in standby in the latches and in the wide enable, PCHB and SAE buffers. Those buffers set the read path, so we kept them short.
+
+| Block | Before (nA) | Now (nA) |
+|---|---|---|
+| jervale_ctrl | 23.6 | 16.2 |
+| 16 x jervale_wdrv | 4.8 | 4.4 |
+| jervale_decoder | 5.3 | 5.3 |
+| 16 x jervale_wldrv | 1.0 | 0.9 |
+| jervale_dummywl | 0.8 | 0.7 |
 
 ## Wire estimates held here
 
@@ -55,12 +66,58 @@ The standby current of these blocks at ff, 105 C and 1.98 V, averaged over the l
 | WE_P | 64 um, 12.8 fF | jervale_ctrl |
 | WWLEN, RWLEN | 42.5 um, 8.5 fF each | jervale_ctrl |
 | RWLD | 42.5 um up the replica column, 8.5 fF | jervale_ctrl |
-| PRE0, PREB | 60 um, 12 fF each | jervale_ctrl |
+| PRE0, PREB | 14 um, 2.8 fF each | jervale_ctrl |
+| PRED, PREDB | 46 um, 9.2 fF each | jervale_ctrl |
 | PA and PH predecode lines | 40 um, 8 fF each | jervale_decoder |
 | dummy WWL and RWL | 68 um, 13.6 fF each | jervale_dummywl |
 | WLOFF | 70 um, 14 fF | jervale_dummywl |
 
 The PCHB and SAE runs and each row's wordline segments belong to the columns.
+
+## Supply power
+
+Supply power is measured on a scratch copy of the whole macro at tt, with the macro_power stimulus (alternating reads and writes at 50 MHz, data from the fixed-seed LFSR) and each block group on a supply of its own, averaged over the same 14 cycles as macro_power. Each group's figure includes the loads it drives, so ctrl is charged for PCHB, SAE, WE_P and the enables. To see where ctrl's energy goes, a second copy puts every section of ctrl, wdrv and dummywl on its own supply.
+
+| Group | Before (uW) | Now (uW) |
+|---|---|---|
+| jervale_ctrl | 96.0 | 73.2 |
+| 16 x jervale_wdrv | 31.0 | 30.7 |
+| jervale_dummywl | 11.1 | 10.7 |
+| jervale_decoder | 4.7 | 4.8 |
+| 16 x jervale_wldrv | 6.7 | 6.7 |
+
+| Section of ctrl | Before (uW) | Now (uW) | Main load |
+|---|---|---|---|
+| SAE buffer | 14.3 | 14.2 | 16 sense amplifier clocks |
+| PCHB driver | 7.7 | 7.5 | 17 precharge gates and their run |
+| latch clocks (PRE0, PREB, PRED, PREDB) | 15.7 | 9.0 | 21 transmission gates and keepers, 120 um of wire |
+| WE_P buffer and its NAND | 14.9 | 7.4 | 16 write drivers and 64 um |
+| write pulse delay chain and S | 10.1 | 6.3 | its own MOS gate loads |
+| WWLEN, RWLEN, RWLD | 12.9 | 10.2 | 17 row drivers, the replica dummy cell |
+| input inverters, latch outputs | 11.8 | 10.0 | DL wires and write driver data gates |
+| PH, CLK copies, WLOFFB, SAE latch, rest | 8.6 | 8.6 | |
+
+| Section of wdrv and dummywl | Before (uW) | Now (uW) |
+|---|---|---|
+| write bitline restore (wdrv hold PMOS) | 28.2 | 27.5 |
+| wdrv cross-coupled pair and data inverter | 2.9 | 3.2 |
+| dummy row driver and its two lines | 6.7 | 6.8 |
+| WLOFF detector and buffer | 4.4 | 3.9 |
+
+### Attempts
+
+Each attempt below was measured with the split above, on the schematic.
+
+1. Unclocked keepers and smaller clock drivers. The clocked keepers and the feedback inverters were replaced by a long-L keeper inverter from the latch output, and the transmission gate PMOS went from 0.84 to 0.42 um. The latch clocks fell from 15.7 to 9.4 uW, but the input inverters rose from 4.5 to 42.5 uW, because the keeper held part of the latches half way. ctrl_timing failed at ss (cells_ok = 2), so this was dropped (see the note on the unclocked keeper).
+2. Clocked keepers fed from the latch output, with every other change of this cut: PRE0 and PREB drivers sized for the smaller load, minimum AL and DL buffers, a shared foot and 0.42 um hold PMOS in the write driver, a two-stage write pulse chain, small enable inputs in the row drivers, and a 1.0/0.5 um WLOFF buffer. ctrl went from 96.0 to 76.1 uW, write drivers from 31.0 to 30.5 uW and the dummy wordline from 11.1 to 10.7 uW.
+3. A separate clock for the 16 data latches, which opens only ahead of a write. ctrl went to 73.0 uW. PREDB then reached 90 % of VDD 0.27 ns after CLK at ss, against 0.24 ns before the cuts.
+4. PREDB PMOS from 4 to 6 um and the PRED pull-down from 2.0 to 2.5 um, which brought that time back to 0.23 ns at ss. ctrl is 73.2 uW, the present state.
+
+### What is left
+
+Most of what remains in ctrl is the charge of loads in other blocks. The SAE buffer (14.2 uW) charges the clock inputs of the 16 sense amplifiers (about 11 fF each by gate area), and the PCHB driver (7.5 uW) charges the 17 precharge gates. Together with WE_P into 16 write drivers (6.6 uW) and the enables into 17 row drivers (10.2 uW), that is about 38 uW. The rest of ctrl cannot go below a few microwatts for each of the latches, the delay chain and the phase clock.
+
+The write driver figure is almost all the restore of one write bitline a column in every write (about 21 fF each, so 16 x 21 fF x (1.8 V)^2 x 25 MHz = 27 uW), which the cycle in the architecture requires. The dummy wordline swings a fully loaded row in every cycle, so that WLOFF tracks the real rows. Leaving the write bitlines at the last written data instead of restoring both high in precharge would swing only the columns whose data changes, about half of them with random data, and save about 14 uW. That changes the precharge state of the write bitlines, which the array's leakage budget and the cell sizing assume, so it is not done here.
 
 ## ctrl_timing
 
@@ -73,14 +130,14 @@ The block bench drives ctrl, the decoder, 16 row drivers, the dummy wordline and
 | sae_edges | SAE rising edges in the worst read cycle, must be 1 |
 | t_clk_rwl_ns | slowest CLK to RWL, both at half swing |
 
-Results on the schematic, from `signoff sim signoff/jervale.toml ctrl_timing --corner C` (about 2 minutes a corner on one core):
+Results on the schematic, from `signoff sim signoff/jervale.toml ctrl_timing --corner C` (about 2.5 minutes a corner on one core):
 
 | Corner | t_wwl_pulse_ns | wl_low_margin_ns | sae_edges | t_clk_rwl_ns | cells_ok |
 |---|---|---|---|---|---|
-| tt | 3.08 | 6.71 | 1 | 0.56 | 4 |
-| ss | 3.82 | 5.83 | 1 | 0.90 | 4 |
-| ff | 2.63 | 7.17 | 1 | 0.49 | 4 |
-| fast-N slow-P 105 C (kit sf) | 4.22 | 5.49 | 1 | 0.73 | 4 |
-| slow-N fast-P -40 C (kit fs) | 3.11 | 6.62 | 1 | 0.67 | 4 |
+| tt | 3.16 | 6.69 | 1 | 0.54 | 4 |
+| ss | 4.07 | 5.69 | 1 | 0.86 | 4 |
+| ff | 2.76 | 7.10 | 1 | 0.46 | 4 |
+| fast-N slow-P 105 C (kit sf) | 4.41 | 5.40 | 1 | 0.70 | 4 |
+| slow-N fast-P -40 C (kit fs) | 3.20 | 6.58 | 1 | 0.65 | 4 |
 
-With a 10 ns high phase every wordline is down long before CLK falls, so wl_low_margin here mostly shows the gap to the precharge phase. The case the interlock is for, a wordline still up when CLK falls, is the 2 ns high phase described under the phase clock above. It was run at tt as a one-off variant of this deck and gave wl_low_margin = 0.91 ns.
+With a 10 ns high phase every wordline is down long before CLK falls, so wl_low_margin here mostly shows the gap to the precharge phase. The case the interlock is for, a wordline still up when CLK falls, is the 2 ns high phase described under the phase clock above. It was run as a one-off variant of this deck (CLK high for 1.9 ns plus its edges) and gave wl_low_margin = 1.00 ns at tt and 1.80 ns at ss.
