@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification, its limits and the plan. Each finding below was fixed in the
-plan. The last column names the bench, test or run that covers it, or says
+Before design work, readers who had only the specification, its limits and
+the plan looked for faults in it. Each finding below was fixed in the plan.
+The last column names the bench, test or run that covers it, or says
 plainly that nothing covers it yet. Rows 1 to 10 come from the first review and
-rows 11 and 12 from a second reading of the plan.
+rows 11 and 12 from a second reading of the plan. Row 13 was found in the
+first whole-macro run.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +140,13 @@ rows 11 and 12 from a second reading of the plan.
        and junction capacitance and a dummy sense input load, and
        ``read_access`` and ``macro_rw`` run again with it.
      - Pending: the column is not drawn yet.
+   * - 13
+     - Alternating reads and writes at 50 MHz, tt: the first whole macro drew
+       342 uW against the 250 uW limit, mostly in a sense amplifier sized for
+       offset alone and in latch clocks switching every cycle.
+     - serious
+     - Smaller sense amplifier that preamplifies before it latches, earlier
+       replica trip, data latches clocked only ahead of a write, shorter
+       write-pulse chain and lighter write-driver enable.
+     - ``macro_power`` at tt (row ``supply_power``) and ``sense_offset`` at
+       every corner.

@@ -15,7 +15,7 @@ The cell's separate read port (MRD under MRA) never disturbs the stored value, s
  | SAE latch       |<-+ |             +---------------------------------------------+
  +-----------------+  | |    +------------+  +------------+       +-----------------+
    ^      ^ WLOFF     | +--->| column 0   |  | column 1   |  ...  | replica column  |
-   |      +-----------|------| 16 cells   |  |            |       | 16 cells + dummy|
+   |      +-----------|------| 16 cells   |  |            |       | 16 + 2 dummy    |
    | SAE_RAW          |      | dummy cell |  |            |       | RBL -> repinv   |
    +------------------|------| rblpre,    |  |            |       |  -> SAE_RAW     |
                       SAE    | sense      |  |            |       +-----------------+
@@ -26,7 +26,50 @@ The cell's separate read port (MRD under MRA) never disturbs the stored value, s
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads and junction areas, because no block is drawn yet. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
+
+<!-- results begin -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse written and read back by the whole macro, 512 bit reads | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| Checkerboard and inverse written and read back by the whole macro, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.005 | ns | ss temp=-40 | 1.079 | 3.005 | met on the schematic |
+| Read access time, stretch goal | at most 3.5 | 3.005 | ns | ss temp=-40 | 1.079 | 3.005 | met on the schematic (stretch) |
+| Hold static noise margin at 1.62 V, mean minus three sigma, schematic cell | at least 200 | 466.81 | mV | sf temp=-40 vdd=1.62, 3sigma of 30 samples | 466.81 | 634.5 | met on the schematic |
+| Write margin, write-bitline voltage that flips the cell, mean minus three sigma, schematic cell | at least 150 | 560.48 | mV | fs temp=-40 vdd=1.62, 3sigma of 30 samples | 560.48 | 1264.4 | met on the schematic |
+| Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 4.4653 | mV | ff, sigma of 30 samples | 4.1446 | 4.4653 | met on the schematic |
+| Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.32053 | nA | ff | 0.32053 | 0.32053 | met on the schematic |
+| Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.32053 | nA | ff | 0.32053 | 0.32053 | met on the schematic (stretch) |
+| Supply power, alternating reads and writes at 50 MHz | at most 250 | 212.68 | uW | tt | 212.68 | 212.68 | met on the schematic |
+| Model access time against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
+| March C- controller, self-checking testbench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Reset test in Icarus, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Stock OpenROAD flow on sky130hd, routing violations | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Every wordline below 10 % of VDD before a write bitline rises or a latch output moves | at least 0 | 5.402 | ns | sf | 5.402 | 7.099 | met on the schematic |
+| SAE rises exactly once in a read cycle | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
+| Self-timed write wordline pulse at half swing, inside the high phase | at most 5 | 4.41 | ns | sf | 2.759 | 4.41 | met on the schematic |
+| The four cells written through the control block and drivers hold their data | at least 4 | 4 | cells | tt | 4 | 4 | met on the schematic |
+| How many times slower than the replica a data cell may discharge and still lie six offset sigmas below VREF at SAE | at least 1.7 | 2.907 | x | fs temp=105 | 2.907 | 3.611 | met on the schematic |
+
+Run: whole CI (.ci/run) on a clean clone of commit 8669b47, 2026-12-25, 8 cores, 26.7 minutes, SIGNOFF OPEN.
+<!-- results end -->
+
+Rows that the specification needs on the extracted column (access time and sense offset) are held on the schematic until the column is drawn. The self-test controller, the timed model and the layout are not built yet, and `signoff/pending` lists them with every other open item, so the run ends SIGNOFF OPEN and nothing is signed off yet.
+
+## Design in brief
+
+| Item | Choice |
+|---|---|
+| Cell | pull-ups pfet_01v8 0.42/0.5, pull-downs 0.42/0.5, write access 0.42/0.25, read stack 0.42/0.15 (W/L in um) |
+| Flavours from the DOE | MNL lvt, MNR nfet_01v8, MAL nfet_01v8, MAR lvt, MRD nfet_01v8, MRA lvt |
+| Reference | VREF = 0.8 VDD from the testbench through 10 kOhm, decoupled by 130 fF of gate oxide in the macro |
+| Sense amplifier | StrongARM, 2.5/1.0 input pair, one weak tail, offset sigma 4.1 to 4.5 mV on the schematic |
+| Replica | two discharging cells, inverter tripping near 0.48 VDD at tt |
+| Write pulse | self-timed, 2.8 to 4.4 ns over the corners |
+
+The cycle, the interlocks and the block ports are described in `doc/periphery.md` and `doc/column.md`.
 
 ## Running it
 
@@ -44,7 +87,7 @@ make test
 | `make sim` | the whole macro's march at typical, printing the bits read back right |
 | `make test` | everything CI runs |
 | `make test-unit` | the Python tests alone |
-| `make doe` | the DOE-ILP flow on the sized cell, then applies its choice to `cells/jervale_bitcell.spice` |
+| `make doe` | the DOE-ILP flow on the sized cell, then applies its choice to `cells/jervale_bitcell.spice` (6.5 minutes with its default of two ngspice processes; not timed with more) |
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and make. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
@@ -62,4 +105,22 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI_BUDGET
+CI runs on 8 cores and aims at 30 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 11.2 minutes of one core at ss (10.5 to 11.4 over the five corners, run side by side), and the planted fault reruns it once at tt. The table gives each bench's runs and the CPU minutes they took, from the start and end of each run's log, and the wall clock of the two checks that simulate. The whole of `.ci/run` took 26.7 minutes.
+
+<!-- budget begin -->
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| macro_rw | 5 | 54.4 |
+| read_access | 10 | 16.0 |
+| ctrl_timing | 5 | 9.4 |
+| array_leakage | 1 | 6.0 |
+| write_margin | 600 | 4.9 |
+| sense_offset | 150 | 3.9 |
+| macro_power | 1 | 2.3 |
+| hold_snm | 300 | 2.1 |
+| all benches | 1072 | 98.9 |
+| check spec, wall clock | | 16.6 |
+| check faults, wall clock | | 8.8 |
+
+Run: whole CI (.ci/run) on a clean clone of commit 8669b47, 2026-12-25, 8 cores, 26.7 minutes, SIGNOFF OPEN.
+<!-- budget end -->
