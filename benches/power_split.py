@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Supply power of the whole macro at tt, split by block group.
+
+    python3 benches/power_split.py OUTDIR
+
+Builds a deck from cells/ and the macro_power stimulus, gives each block group
+of jervale_macro its own supply, runs ngspice on one thread and prints each
+group's average power over the window that macro_power uses. This is a design
+aid outside sign-off, so it loads the PDK's combined library itself.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+GROUPS = {"Xctrl": "ctrl", "Xdec": "decoder", "Xwl": "wldrv", "Xdwl": "dummywl",
+          "Xwd": "wdrv", "Xcol": "columns", "Xrep": "replica"}
+START_NS, STOP_NS = 50, 330
+
+
+def split_macro(text):
+    """The macro with one supply port for each block group after VSS."""
+    supplies = " ".join(f"VDD_{name.upper()}" for name in GROUPS.values())
+    text = text.replace("+ VREF VDD VSS\n", f"+ VREF VDD VSS {supplies}\n", 1)
+    blocks = re.split(r"\n(?=X)", text)
+    for index, block in enumerate(blocks):
+        for prefix, name in GROUPS.items():
+            if re.match(rf"{prefix}\d*\s", block):
+                blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD_{name.upper()} VSS \1", block)
+                break
+    return "\n".join(blocks)
+
+
+def deck():
+    library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = ["* whole macro, supply split by block group", f".lib {library} tt", ".temp 27", ".param vdd=1.8"]
+    for path in sorted((ROOT / "cells").glob("jervale_*.spice")):
+        if path.name != "jervale_macro.spice":
+            lines.append(path.read_text())
+    lines.append(split_macro((ROOT / "cells/jervale_macro.spice").read_text()))
+    lines.append((ROOT / "benches/macro_power_stimulus.inc").read_text())
+    lines.append("Vdd VDD 0 {vdd}")
+    lines += [f"V{name} VDD_{name.upper()} 0 {{vdd}}" for name in GROUPS.values()]
+    lines += ["Vref vref_src 0 {0.8*vdd}", "Rvref vref_src VREF 10k",
+              "Xmacro CLK WE A0 A1 A2 A3", "+ " + " ".join(f"D{i}" for i in range(16)),
+              "+ " + " ".join(f"Q{i}" for i in range(16)),
+              "+ VREF VDD 0 " + " ".join(f"VDD_{name.upper()}" for name in GROUPS.values()) + " jervale_macro"]
+    lines += [f"C{i} Q{i} 0 10f" for i in range(16)]
+    lines += [".options klu", ".tran 0.5n 331n", ".control",
+              "save " + " ".join(f"i(v{name})" for name in GROUPS.values()), "run"]
+    for name in GROUPS.values():
+        lines.append(f"meas tran i_{name} avg i(v{name}) from={START_NS}n to={STOP_NS}n")
+        lines.append(f"let p_{name} = -i_{name} * 1.8e6")
+        lines.append(f'echo "{name}_uw = $&p_{name}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit(__doc__.strip())
+    folder = pathlib.Path(argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "split.sp").write_text(deck())
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "split.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    (folder / "split.log").write_text(result.stdout + result.stderr)
+    figures = re.findall(r"^(\w+_uw) = ([-+.\deE]+)$", result.stdout, re.M)
+    if result.returncode or len(figures) != len(GROUPS):
+        raise SystemExit(f"power_split: the run failed, see {folder / 'split.log'}")
+    total = 0.0
+    for name, value in figures:
+        print(f"{name} = {float(value):.1f}")
+        total += float(value)
+    print(f"total_uw = {total:.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

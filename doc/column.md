@@ -58,7 +58,7 @@ The sense amplifier must not remember the last read. With DL and DR left to char
 
 ## Read energy
 
-The column draws its read energy mostly from the StrongARM nodes (OUTL, OUTR, DL, DR and the tail, charged back to VDD at every reset) and from the RBL of a column reading 0. Both scale with gate area, so the sizes above are the smallest that keep the offset sigma near 4.5 mV at every corner. The replica now times SAE earlier, which cuts the RBL swing of a column reading 0. The figures below are the supply power of the 16 columns in the whole macro at tt, for alternating reads and writes at 50 MHz, from a deck that gives each block group its own supply (schematic). Other blocks changed between the runs, so only the column figure is compared.
+The column draws its read energy mostly from the StrongARM nodes (OUTL, OUTR, DL, DR and the tail, charged back to VDD at every reset) and from the RBL of a column reading 0. Both scale with gate area, so the sizes above are the smallest that keep the offset sigma near 4.5 mV at every corner. The replica now times SAE earlier, which cuts the RBL swing of a column reading 0. The figures below are the supply power of the 16 columns in the whole macro at tt, for alternating reads and writes at 50 MHz, from a deck that gives each block group its own supply (`benches/power_split.py`, schematic). Other blocks changed between the runs, so only the column figure is compared.
 
 | Step | Columns (uW) |
 |---|---|

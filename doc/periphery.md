@@ -76,7 +76,7 @@ The PCHB and SAE runs and each row's wordline segments belong to the columns.
 
 ## Supply power
 
-Supply power is measured on a scratch copy of the whole macro at tt, with the macro_power stimulus (alternating reads and writes at 50 MHz, data from the fixed-seed LFSR) and each block group on a supply of its own, averaged over the same 14 cycles as macro_power. Each group's figure includes the loads it drives, so ctrl is charged for PCHB, SAE, WE_P and the enables. To see where ctrl's energy goes, a second copy puts every section of ctrl, wdrv and dummywl on its own supply.
+Supply power is measured on a copy of the whole macro at tt, with the macro_power stimulus (alternating reads and writes at 50 MHz, data from the fixed-seed LFSR) and each block group on a supply of its own, averaged over the same 14 cycles as macro_power. `python3 benches/power_split.py OUTDIR` makes and runs that copy. Each group's figure includes the loads it drives, so ctrl is charged for PCHB, SAE, WE_P and the enables. To see where ctrl's energy goes, a second scratch copy, which is not kept, put every section of ctrl, wdrv and dummywl on its own supply.
 
 | Group | Before (uW) | Now (uW) |
 |---|---|---|
