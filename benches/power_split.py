@@ -24,6 +24,8 @@ START_NS, STOP_NS = 50, 330
 def split_macro(text):
     """The macro with one supply port for each block group after VSS."""
     supplies = " ".join(f"VDD_{name.upper()}" for name in GROUPS.values())
+    if "+ VREF VDD VSS\n" not in text:
+        raise ValueError("the macro's port list does not end in VREF VDD VSS")
     text = text.replace("+ VREF VDD VSS\n", f"+ VREF VDD VSS {supplies}\n", 1)
     blocks = re.split(r"\n(?=X)", text)
     for index, block in enumerate(blocks):
@@ -31,6 +33,9 @@ def split_macro(text):
             if re.match(rf"{prefix}\d*\s", block):
                 blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD_{name.upper()} VSS \1", block)
                 break
+    left = [block.split()[0] for block in blocks if block.startswith("X") and " VDD VSS jervale_" in block]
+    if left:
+        raise ValueError(f"instances left on the shared supply: {', '.join(left)}")
     return "\n".join(blocks)
 
 

@@ -96,7 +96,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice` is typed out by `cells/gen_macro.py` |
-| `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`; `benches/sizing/` holds the cell sizing runs |
+| `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`; `benches/sizing/` holds the cell sizing runs, and `benches/power_split.py` splits the supply power of the whole macro by block group |
 | `measure/` | post-processors that turn a bench's waveforms into figures |
 | `doe/` | the threshold-assignment flow and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
