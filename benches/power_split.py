@@ -16,9 +16,15 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+import march  # noqa: E402
+
 GROUPS = {"Xctrl": "ctrl", "Xdec": "decoder", "Xwl": "wldrv", "Xdwl": "dummywl",
           "Xwd": "wdrv", "Xcol": "columns", "Xrep": "replica"}
-START_NS, STOP_NS = 50, 330
+
+# the window of macro_power: from the third CLK rising to the last
+START_NS = march.edge_ns(2)
+STOP_NS = march.edge_ns(len(march.alternating()))
 
 
 def split_macro(text):
@@ -54,10 +60,10 @@ def deck():
               "+ " + " ".join(f"Q{i}" for i in range(16)),
               "+ VREF VDD 0 " + " ".join(f"VDD_{name.upper()}" for name in GROUPS.values()) + " jervale_macro"]
     lines += [f"C{i} Q{i} 0 10f" for i in range(16)]
-    lines += [".options klu", ".tran 0.5n 331n", ".control",
+    lines += [".options klu", f".tran 0.5n {march.stop_ns(march.alternating()):g}n", ".control",
               "save " + " ".join(f"i(v{name})" for name in GROUPS.values()), "run"]
     for name in GROUPS.values():
-        lines.append(f"meas tran i_{name} avg i(v{name}) from={START_NS}n to={STOP_NS}n")
+        lines.append(f"meas tran i_{name} avg i(v{name}) from={START_NS:g}n to={STOP_NS:g}n")
         lines.append(f"let p_{name} = -i_{name} * 1.8e6")
         lines.append(f'echo "{name}_uw = $&p_{name}"')
     lines += [".endc", ".end", ""]
