@@ -23,10 +23,10 @@ def replace_between(text, tag, body):
 
 
 def budget(folder, report):
-    """Runs and minutes of each bench, from the start and end of each run's log.
+    """Runs and run minutes of each bench, from the start and end of each run's log.
 
-    Every run is one single-threaded ngspice process, so its wall time is
-    its CPU time.
+    Every run is one single-threaded ngspice process, so these are minutes of
+    one core while no more runs than cores are active, and more otherwise.
     """
     runs = collections.defaultdict(lambda: [0, 0.0])
     for command in sorted(folder.glob("spec/*/*/run.log.cmd")):
@@ -38,7 +38,7 @@ def budget(folder, report):
         runs[bench][1] += (log.stat().st_mtime - command.stat().st_mtime) / 60
     if not runs:
         raise SystemExit(f"update_readme: no runs under {folder}/spec")
-    lines = ["| Bench | Runs | CPU minutes |", "|---|---|---|"]
+    lines = ["| Bench | Runs | Run minutes |", "|---|---|---|"]
     for bench in sorted(runs, key=lambda name: -runs[name][1]):
         count, minutes = runs[bench]
         lines.append(f"| {bench} | {count} | {minutes:.1f} |")

@@ -105,10 +105,10 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI runs on 8 cores and aims at 30 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 11.2 minutes of one core at ss (10.5 to 11.4 over the five corners, run side by side), and the planted fault reruns it once at tt. The table gives each bench's runs and the CPU minutes they took, from the start and end of each run's log, and the wall clock of the two checks that simulate. The whole of `.ci/run` took 26.7 minutes.
+CI runs on 8 cores and aims at 30 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 11.2 minutes at ss (10.5 to 11.4 over the five corners, run side by side), and the planted fault reruns it once at tt. The table gives each bench's runs and their minutes, from the start and end of each run's log. Each run is one single-threaded ngspice process, so these are minutes of one core as long as signoff ran no more runs than cores. The last two lines are the wall clock of the two checks that simulate. The whole of `.ci/run` took 26.7 minutes.
 
 <!-- budget begin -->
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Run minutes |
 |---|---|---|
 | macro_rw | 5 | 54.4 |
 | read_access | 10 | 16.0 |
