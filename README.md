@@ -101,7 +101,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | `doe/` | the threshold-assignment flow and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and one note for each design failure |
+| `doc/` | design notes and the design review table; `doc/failures/` holds one note for each design failure |
 
 ## CI budget
 
