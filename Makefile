@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/jervale.toml
 
 GENERATED := cells/jervale_macro.spice \
+	cells/jervale_array.spice \
 	benches/macro_rw_stimulus.inc \
 	benches/macro_power_stimulus.inc
 
@@ -16,7 +17,7 @@ FORCE:
 
 build: $(GENERATED)
 
-cells/jervale_macro.spice: cells/gen_macro.py FORCE
+cells/jervale_macro.spice cells/jervale_array.spice: cells/gen_macro.py FORCE
 	$(PYTHON) cells/gen_macro.py $@
 
 benches/%_stimulus.inc: measure/march.py FORCE
