@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sense_offset.sp"
 CASE = ROOT / "tests" / "cases" / "sense_offset_planted.sp"
+CELLS = ["jervale_bitcell", "jervale_rblpre", "jervale_sense", "jervale_column"]
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 pytestmark = pytest.mark.skipif(
@@ -18,13 +19,14 @@ pytestmark = pytest.mark.skipif(
 
 def run(deck_text, folder):
     """Run a deck at tt with the header signoff would give it, return (exit code, offset or None)."""
-    lines = deck_text.splitlines()
+    # cells come from the header, as signoff drops a deck's own includes of them
+    lines = [line for line in deck_text.splitlines() if not line.startswith(".include ../cells/")]
     header = [
         f".lib {LIBRARY} tt",
         ".temp 27",
         ".param vdd=1.8",
-        f".include {ROOT / 'cells' / 'jervale_sense.spice'}",
     ]
+    header += [f".include {ROOT / 'cells' / name}.spice" for name in CELLS]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -39,10 +41,10 @@ def planted(millivolts):
 
 
 def test_case_deck_follows_bench():
-    # the copy differs only in its title and planted source
+    # the copy differs only in its title, its column's RBL node and the planted source
     bench = set(BENCH.read_text().splitlines()[1:])
     case = set(CASE.read_text().splitlines()[1:])
-    assert bench - case == {"Rrbl rbl_src RBL 1k"}
+    assert bench - case == {"+ WBL WBLB RBL PCHB SAE VREF Q VDD 0 jervale_column"}
 
 
 def test_planted_offset_recovered_both_signs(tmp_path):
@@ -67,6 +69,6 @@ def test_dead_enable_fails(tmp_path):
 
 
 def test_swapped_inputs_fail(tmp_path):
-    text = planted(0).replace("Xsense RBL VREF SAE", "Xsense VREF RBL SAE")
+    text = planted(0).replace("+ WBL WBLB RBL_COLUMN PCHB SAE VREF Q", "+ WBL WBLB VREF PCHB SAE RBL_COLUMN Q")
     code, offset = run(text, tmp_path)
     assert code != 0 and offset is None
