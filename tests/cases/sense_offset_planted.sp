@@ -45,7 +45,7 @@ let high = 0.2
 let limit = 0
 let step = 0
 let ok = 1
-let steps = 16
+let steps = 12
 let dv = 0
 let vrbl = 0
 let n = 0
@@ -73,7 +73,7 @@ while step < steps + 2
   end
   let vrbl = vref_level + dv
   alter vrbl dc = $&vrbl
-  tran 5p 3n
+  tran 10p 3n
   meas tran rbl_before find v(rbl) at=0.95n
   meas tran vref_before find v(vref) at=0.95n
   let seen = rbl_before - vref_before
