@@ -1,0 +1,73 @@
+# Crossings outside CI
+
+CI judges the macro at five corners, each at one temperature and one supply. The specification's
+ranges also allow the crossings below, which no CI corner reaches. Each block's shortest bench is run
+once at each of them, with mismatch samples where matching matters, and every figure is compared with
+the limit of its row in the sign-off configuration. A row's own temperature and supply are replaced
+by the crossing's, so hold_snm is judged at the crossing's supply here.
+
+| Crossing | Process, temperature and supply |
+|---|---|
+| ss_cold_high | slow NMOS and PMOS (ss), -40 C, 1.98 V |
+| ff_hot_low | fast NMOS and PMOS (ff), 105 C, 1.62 V |
+| sf_cold | fast NMOS, slow PMOS (kit sf), -40 C, 1.62 V |
+| fs_hot | slow NMOS, fast PMOS (kit fs), 105 C, 1.62 V |
+
+| Bench | Crossing | Row | Figure | Unit | Limit | Result |
+|---|---|---|---|---|---|---|
+| hold_snm | ss_cold_high | hold_snm | 669.7 | mV | at least 200 (3sigma) | pass, schematic |
+| hold_snm | ff_hot_low | hold_snm | 536.6 | mV | at least 200 (3sigma) | pass, schematic |
+| hold_snm | sf_cold | hold_snm | 466.8 | mV | at least 200 (3sigma) | pass, schematic |
+| hold_snm | fs_hot | hold_snm | 589.9 | mV | at least 200 (3sigma) | pass, schematic |
+| write_margin | ss_cold_high | write_margin | 860.6 | mV | at least 150 (3sigma) | pass, schematic |
+| write_margin | ff_hot_low | write_margin | 709.4 | mV | at least 150 (3sigma) | pass, schematic |
+| write_margin | sf_cold | write_margin | 686.9 | mV | at least 150 (3sigma) | pass, schematic |
+| write_margin | fs_hot | write_margin | 601.2 | mV | at least 150 (3sigma) | pass, schematic |
+| sense_offset | ss_cold_high | sense_offset | 18.91 | mV | at most 10 (sigma) | fail, schematic |
+| sense_offset | ff_hot_low | sense_offset | 33.34 | mV | at most 10 (sigma) | fail, schematic |
+| sense_offset | sf_cold | sense_offset | 5.924 | mV | at most 10 (sigma) | pass, schematic |
+| sense_offset | fs_hot | sense_offset | 55.72 | mV | at most 10 (sigma) | fail, schematic |
+| read_access | ss_cold_high | access_time | 1.156 | ns | at most 5 | pass, schematic |
+| read_access | ss_cold_high | access_time_stretch | 1.156 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | ss_cold_high | read0_weak_cell | 3.521 | x | at least 1.7 | pass, schematic |
+| read_access | ff_hot_low | access_time | 1.36 | ns | at most 5 | pass, schematic |
+| read_access | ff_hot_low | access_time_stretch | 1.36 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | ff_hot_low | read0_weak_cell | 3.773 | x | at least 1.7 | pass, schematic |
+| read_access | sf_cold | access_time | 1.443 | ns | at most 5 | pass, schematic |
+| read_access | sf_cold | access_time_stretch | 1.443 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | sf_cold | read0_weak_cell | 3.807 | x | at least 1.7 | pass, schematic |
+| read_access | fs_hot | access_time | 1.698 | ns | at most 5 | pass, schematic |
+| read_access | fs_hot | access_time_stretch | 1.698 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | fs_hot | read0_weak_cell | 3.029 | x | at least 1.7 | pass, schematic |
+| ctrl_timing | ss_cold_high | wordlines_low_first | 7.108 | ns | at least 0 | pass, schematic |
+| ctrl_timing | ss_cold_high | sae_once | 1 | edges | at least 1, at most 1 | pass, schematic |
+| ctrl_timing | ss_cold_high | write_pulse | 2.78 | ns | at most 5 | pass, schematic |
+| ctrl_timing | ss_cold_high | ctrl_writes_land | 4 | cells | at least 4 | pass, schematic |
+| ctrl_timing | ff_hot_low | wordlines_low_first | 6.281 | ns | at least 0 | pass, schematic |
+| ctrl_timing | ff_hot_low | sae_once | 1 | edges | at least 1, at most 1 | pass, schematic |
+| ctrl_timing | ff_hot_low | write_pulse | 3.507 | ns | at most 5 | pass, schematic |
+| ctrl_timing | ff_hot_low | ctrl_writes_land | 4 | cells | at least 4 | pass, schematic |
+| ctrl_timing | sf_cold | wordlines_low_first | 6.364 | ns | at least 0 | pass, schematic |
+| ctrl_timing | sf_cold | sae_once | 1 | edges | at least 1, at most 1 | pass, schematic |
+| ctrl_timing | sf_cold | write_pulse | 3.452 | ns | at most 5 | pass, schematic |
+| ctrl_timing | sf_cold | ctrl_writes_land | 4 | cells | at least 4 | pass, schematic |
+| ctrl_timing | fs_hot | wordlines_low_first | 5.651 | ns | at least 0 | pass, schematic |
+| ctrl_timing | fs_hot | sae_once | 1 | edges | at least 1, at most 1 | pass, schematic |
+| ctrl_timing | fs_hot | write_pulse | 4.113 | ns | at most 5 | pass, schematic |
+| ctrl_timing | fs_hot | ctrl_writes_land | 4 | cells | at least 4 | pass, schematic |
+| keeper_contention | ss_cold_high | keeper_loses | 20.17 | x | at least 5 | pass, schematic |
+| keeper_contention | ss_cold_high | keeper_loses_3sigma | 19.24 | x | at least 2 (3sigma) | pass, schematic |
+| keeper_contention | ss_cold_high | keeper_holds | 360 | mV | at least 0 | pass, schematic |
+| keeper_contention | ff_hot_low | keeper_loses | 33.42 | x | at least 5 | pass, schematic |
+| keeper_contention | ff_hot_low | keeper_loses_3sigma | 31.69 | x | at least 2 (3sigma) | pass, schematic |
+| keeper_contention | ff_hot_low | keeper_holds | 287.7 | mV | at least 0 | pass, schematic |
+| keeper_contention | sf_cold | keeper_loses | 46.18 | x | at least 5 | pass, schematic |
+| keeper_contention | sf_cold | keeper_loses_3sigma | 43.77 | x | at least 2 (3sigma) | pass, schematic |
+| keeper_contention | sf_cold | keeper_holds | 288 | mV | at least 0 | pass, schematic |
+| keeper_contention | fs_hot | keeper_loses | 21.64 | x | at least 5 | pass, schematic |
+| keeper_contention | fs_hot | keeper_loses_3sigma | 20.08 | x | at least 2 (3sigma) | pass, schematic |
+| keeper_contention | fs_hot | keeper_holds | 288 | mV | at least 0 | pass, schematic |
+
+3 of 52 rows missed their limit or gave no figure.
+
+Run: `python3 benches/crossings.py -j 2` with build/scratch/benches.toml, on the work tree on commit c95dfa7, with uncommitted changes, 2026-12-25, 14 minutes, schematic netlists, 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 6d60644a2369aba1c04f68733709937c.
