@@ -2,40 +2,41 @@
 .subckt jervale_sense RBL VREF SAE Q VDD VSS
 
 * input pair
-XMIL DL RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 2.5 um2 gate, long L keeps the drain junction small
-XMIR DR VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 2.5 um2 gate, long L keeps the drain junction small
+XMIL DL RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 2.5 um2 gate for offset
+XMIR DR VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 2.5 um2 gate for offset
 
 * tail
-* A single weak tail lets the pair integrate at low overdrive for about 0.5 ns
-* before the latch regenerates, which holds down the latch's share of the offset.
-XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, sets the integration time
+* Stronger than a pure integration tail, for speed. The input pair still
+* integrates for about 0.3 ns at tt before the latch takes over.
+XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sets integration time against offset
 
 * cross-coupled latch, OUTL falls when RBL is above VREF
-XMNL OUTL OUTR DL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gate, mismatch held off by the preamplification
-XMNR OUTR OUTL DR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gate, mismatch held off by the preamplification
-XMPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, acts only after the NMOS pair has decided
-XMPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, acts only after the NMOS pair has decided
+XMNL OUTL OUTR DL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for offset
+XMNR OUTR OUTL DR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for offset
+XMPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ acts only after the NMOS pair has decided
+XMPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ acts only after the NMOS pair has decided
 
 * reset while SAE is low
-* DL and DR must be reset to VDD. Left to charge through the latch devices, they
-* stop near VDD less a threshold at levels that depend on the last read, which
-* shifted the trip point by over 40 mV after a read of 0.
-XMR1 OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on in standby
-XMR2 OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on in standby
-XMR3 DL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on in standby
-XMR4 DR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on in standby
+* DL and DR must be reset to VDD, or the trip point remembers the last read.
+XMR1 OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2 OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 DL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 DR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output latch, SET pulls QIB low for a 1 and OUTR pulls it high for a 0
-XMSP SET OUTL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off in standby, hvt for leakage
-XMSN SET OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ set inverter
-XMLD QIB SET VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides the weak hold inverter
-XMLU QIB OUTR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ overrides the weak hold inverter, hvt for leakage
-XMHP QI QIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hold loop
-XMHN QI QIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hold loop
-XMWP QIB QI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, loses to the set and reset devices
-XMWN QIB QI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, loses to the set and reset devices
+* output latch, QI = NAND(OUTL, QIB) and QIB = NAND(OUTR, QI), holds while both are high
+* The OUT-gated NMOS sits at the foot of each stack, where its channel is formed
+* whatever the stored bit. At the top of the stack its gate load followed the
+* last read and gave samples of over 40 mV offset.
+XMAP1 QI OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ nominal threshold, L for standby leakage
+XMAP2 QI QIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long L, one of the pair leaks in standby
+XMAN1 QI QIB QA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMAN2 QA OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBP1 QIB OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ nominal threshold, L for standby leakage
+XMBP2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long L, one of the pair leaks in standby
+XMBN1 QIB QI QB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBN2 QB OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output buffer, Q follows QI
-XMOP Q QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives 10 fF, hvt for leakage
-XMON Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives 10 fF
+XMOP Q QIB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives 10 fF
+XMON Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42  $ drives 10 fF
 .ends

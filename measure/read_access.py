@@ -52,12 +52,12 @@ def measure(table):
     if rwl is None:
         raise DataError("RWL15 never reaches half swing")
 
-    results = {}
+    valid = {}
     for name, column, high in (("1", "v(qa)", True), ("0", "v(qb)", False)):
-        valid = settle_time(time, table[column], vdd, high, rwl)
-        if valid is None:
+        valid[name] = settle_time(time, table[column], vdd, high, rwl)
+        if valid[name] is None:
             raise DataError(f"the read of {name} does not end within 10 % of its rail")
-        results[name] = (valid - rwl) * 1e9
+    results = {name: (at - rwl) * 1e9 for name, at in valid.items()}
 
     figures = {
         "t_access_1_ns": results["1"],
@@ -73,6 +73,12 @@ def measure(table):
     figures["read1_margin_mv"] = (at["v(rbla)"] - at["v(vref)"]) * 1000
     figures["read0_margin_mv"] = (at["v(vref)"] - at["v(rblb)"]) * 1000
     figures["t_rwl_to_sae_ns"] = (sae - rwl) * 1e9
+
+    # sense path alone, from SAE at half swing to the later valid output
+    last = max(valid.values())
+    if last <= sae:
+        raise DataError("the outputs are valid before SAE fires")
+    figures["t_sae_to_q_ns"] = (last - sae) * 1e9
 
     # How many times weaker than the replica cell a data cell may be and still
     # reach VREF less six offset sigmas by SAE, taking the discharge as linear.

@@ -10,6 +10,7 @@ from measure.read_access import COLUMNS, measure
 from measure.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 
 
@@ -53,6 +54,34 @@ def test_margins_at_sae():
     # RBLB at 10.9 ns is 70 % of the way from VDD to 0.5 V
     assert figures["read0_margin_mv"] == pytest.approx((1.44 - (VDD - 0.7 * 1.3)) * 1000, abs=2)
     assert figures["t_rwl_to_sae_ns"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_sae_to_q_takes_later_output():
+    # SAE at half swing at 10.9 ns, QA valid at 11.68 ns, QB at 11.18 ns
+    assert measure(table())["t_sae_to_q_ns"] == pytest.approx(11.68 - 10.9, abs=0.01)
+    assert measure(table(rise_one=11.0e-9, fall_zero=11.5e-9))["t_sae_to_q_ns"] == pytest.approx(11.68 - 10.9, abs=0.01)
+
+
+def test_sae_to_q_follows_slower_edge():
+    # outputs twice as far behind SAE
+    figures = measure(table(rise_one=12.3e-9, fall_zero=11.2e-9))
+    assert figures["t_sae_to_q_ns"] == pytest.approx(12.48 - 10.9, abs=0.01)
+
+
+def test_sae_falling_edge_is_not_taken():
+    data = table()
+    time = data["time"]
+    # SAE high from the start and falling at 10.9 ns has no rising edge after RWL15
+    data["v(sae)"] = ramp(time, 10.8e-9, 11.0e-9, VDD, 0)
+    with pytest.raises(DataError):
+        measure(data)
+
+
+def test_outputs_before_sae_fail():
+    data = table()
+    data["v(sae)"] = ramp(data["time"], 12.8e-9, 13.0e-9, 0, VDD)
+    with pytest.raises(DataError):
+        measure(data)
 
 
 def test_weak_factor():
@@ -111,6 +140,7 @@ def test_post_prints_figures(tmp_path):
     result = post(tmp_path)
     assert result.returncode == 0
     assert "t_access_ns = 1.58" in result.stdout
+    assert "t_sae_to_q_ns = 0.78" in result.stdout
 
 
 def test_post_fails_without_data(tmp_path):
@@ -122,3 +152,10 @@ def test_post_fails_on_garbled_data(tmp_path):
     write(tmp_path, table(), garble=True)
     result = post(tmp_path)
     assert result.returncode != 0 and "t_access_ns" not in result.stdout
+
+
+def test_post_fails_on_truncated_case(tmp_path):
+    lines = (CASES / "read_access_truncated.dat").read_text()
+    (tmp_path / "read_access.dat").write_text(lines)
+    result = post(tmp_path)
+    assert result.returncode != 0 and "t_sae_to_q_ns" not in result.stdout

@@ -38,23 +38,62 @@ With the PDK's mismatch on 30 copies of each (`benches/sizing/read_current_sprea
 
 ## Sense amplifier
 
-The input pair is 2.5/1.0 and the latch NMOS pair 1.0/0.5, with minimum 0.42/0.5 latch PMOS devices. A single weak tail (0.42/1.0) turns on with SAE, so the input pair integrates at low overdrive for about half a nanosecond before the latch regenerates. That long integration divides the latch mismatch down far enough that the small latch costs little offset, and it is what allowed the latch to shrink from 4/0.5. The reset PMOS devices return OUTL, OUTR, DL and DR to VDD while SAE is low.
+The amplifier is a StrongARM latch with a 2.5/1.0 input pair, a 1.0/0.5 latch NMOS pair and 0.42/0.25 latch PMOS devices. One tail (0.42/0.5) turns on with SAE, so the input pair integrates for about 0.3 ns at tt before the latch regenerates. The reset PMOS devices return OUTL, OUTR, DL and DR to VDD while SAE is low, which keeps the trip point free of the last read.
 
-Behind the StrongARM outputs a small latch holds Q. OUTL falling raises SET, which pulls QIB low for a 1, and OUTR falling pulls QIB high through a PMOS for a 0. A weak inverter pair holds QIB while SAE is low, and Q is buffered from QIB.
+Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB = NAND(OUTR, QI). While SAE is low both OUT nodes are high and the pair holds its bit. A read of 1 pulls OUTL down and raises QI, a read of 0 pulls OUTR down and raises QIB, and Q is an inverter on QIB. The devices have a nominal threshold, because hvt PMOS devices in the old set and reset path turned on only late in the fall of OUTR at ss and at fast NMOS, slow PMOS, both at -40 C. Each PMOS that sits off with a low drain in standby is 0.25 or 0.5 um long, because at 0.15 um such devices took the 16 amplifiers to 2.7 uA at ff, 105 C. The NMOS driven by OUTL or OUTR sits at the foot of its stack, so that its gate load is the same whatever bit is stored.
 
-The amplifier has a systematic offset, mostly from kickback through the input gates onto the lightly loaded RBL. The specification judges sigma, and the systematic part is small against the bitline margins below. A positive offset means RBL must sit that far above VREF to read as 1.
+| Node | Loads |
+|---|---|
+| OUTL, OUTR | the other side of the latch, one NAND2 of the output latch (0.8/0.25 PMOS, 0.5/0.15 NMOS) |
+| QI, QIB | each other, and the Q inverter (1.5/0.25, 0.84/0.15) on QIB |
+| Q | 10 fF in read_access |
+
+### Timing
+
+`t_sae_to_q_ns` of read_access is the time from SAE at half swing to the later of QA and QB within 10 % of its rail. The new figures are from `signoff sim` of read_access on the schematic, the old ones from the same bench on the design before this change.
+
+| Corner | SAE to Q, old, -40 C (ns) | Old, 105 C (ns) | New, -40 C (ns) | New, 105 C (ns) | Access, new, -40 C (ns) | Access, new, 105 C (ns) |
+|---|---|---|---|---|---|---|
+| ss | 2.32 | 2.23 | 1.42 | 1.67 | 2.08 | 2.36 |
+| slow NMOS, fast PMOS (fs) | 1.63 | 1.88 | 1.19 | 1.45 | 1.75 | 2.05 |
+| fast NMOS, slow PMOS (sf) | 2.06 | 1.77 | 1.23 | 1.37 | 1.74 | 1.89 |
+| tt | 1.18 | 1.42 | 0.92 | 1.15 | 1.34 | 1.61 |
+| ff | 0.76 | 1.01 | 0.65 | 0.85 | 0.96 | 1.20 |
+
+The 0.7 ns goal for the schematic is met only at ff, -40 C. Most of what is left is the integration on a tail that is kept weak for offset (a 0.42/0.15 tail gave 0.76 to 0.95 ns at ss, -40 C in a scratch bench, with more offset), and three gate stages for a read of 1.
+
+### Offset
+
+Offset from `benches/sense_offset.sp` on the column's own RBL, 30 samples, schematic. The design before this change gave 5.26 mV at slow NMOS, fast PMOS on this bench. Only the tt row was run on the netlist as it stands. The other rows were run with the same StrongARM core and tail but an earlier sizing of the devices that load OUTL and OUTR (0.15 um PMOS of 1.0 or 0.6 um and NMOS of 0.84 or 0.5 um in the output latch, and a NAND gate on OUTL and OUTR that has since been removed), so they must be run again.
 
 | Corner | Offset mean (mV) | Offset sigma (mV) |
 |---|---|---|
-| tt | -7.5 | 4.23 |
-| ss | -10.1 | 4.14 |
-| ff | -2.7 | 4.47 |
-| fast NMOS, slow PMOS (sf) | -7.7 | 4.23 |
-| slow NMOS, fast PMOS (fs) | -10.0 | 4.16 |
+| ss | -11.7 | 5.44 |
+| slow NMOS, fast PMOS (fs) | -10.7 | 5.50 |
+| fast NMOS, slow PMOS (sf) | -8.9 | 6.35 |
+| tt | -13.7 | 6.19 |
+| ff | -7.7 | 6.95 |
 
-These come from `benches/sense_offset.sp` with 30 samples (schematic), and every corner is inside the 6 mV budget. Note that the estimates move by more than their sampling error when only the order of devices in the netlist changes, because each instance then draws different mismatch.
+Every corner is inside the 10 mV limit, but above the 5 mV goal and, at tt and ff, above the 6 mV that the weak-cell read margin assumes. In the earlier sizing the 0.42/0.5 tail gave 7.28 mV at tt and a 0.42/1.0 tail 6.61 mV.
 
-The sense amplifier must not remember the last read. With DL and DR left to charge through the latch NMOS devices, they settle near VDD less a threshold at a level that depends on the last decision, and after a read of 0 the trip point moved by more than 40 mV. With DL and DR reset to VDD, both histories read 0 at 20 mV below VREF and 1 at 10 mV below it (`benches/sizing/run_history.sh`: two SAE cycles at tt, the first at RBL 0.3 V or VDD and the second near VREF, no mismatch).
+### Power and standby
+
+With this amplifier the macro draws 204.1 uW at tt for alternating reads and writes at 50 MHz (macro_power, schematic, 212.7 uW before). In standby the 16 amplifiers leak 3.19 nA at ff, 105 C, 1.98 V, and the array 0.332 nA a bit (array_leakage, schematic).
+
+### VREF kickback
+
+When the amplifiers fire, TAIL and DR fall to ground and XMIR forms its full channel, whose charge comes from VREF. This is about 13 fC an amplifier at ss, -40 C and 16 fC at tt, and with 16 amplifiers it pulls VREF down by 300 to 400 mV. At the reset XMIR returns the charge, so the error at the next read is what is left of the two steps after they decay through the 10 kOhm source.
+
+A compensation device was built and measured, and is not in the design because the supply power has no room for it. It is a copy of XMIR (2.5/1.0) on VREF with its source and drain on a node KC that is low in reset, rises after the decision and falls with SAE. Its channel charge then goes back to VREF as XMIR draws its own. KC must not rise before the decision is complete: with KC two gate delays after SAE, VREF rose 437 mV during the decision and a 1 was read as 0, and with KC one gate after a NAND of OUTL and OUTR the offset sigma reached 13.8 mV. KC therefore followed that NAND through a slow stage (a 0.42/4.0 pull-down), and TAIL was reset to VDD so that XMIR lost its channel at once at the reset. The figures below come from a scratch bench with 16 amplifiers on VREF through 10 kOhm and 130 fF (SAE high for 10 ns of a 20 ns cycle, 8 reading 1 and 8 reading 0) and one more amplifier of each read on an ideal reference through an ammeter (schematic).
+
+| Corner | Charge into XMIR per read, no compensation (fC) | Full copy (fC) | 70 % copy (fC) | VREF at the next read, no compensation (mV) | Full copy (mV) | 70 % copy (mV) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 13.0 | -0.3 | 3.7 | +9.8 | +0.5 | +14.8 |
+| ss, 105 C | 14.4 | -0.2 | 4.2 | +11.6 | +0.5 | +16.5 |
+| tt, -40 C | 15.9 | -0.3 | 4.6 | +9.7 | -0.1 | +17.0 |
+| tt, 105 C | 17.3 | -0.2 | 5.1 | +11.5 | +0.3 | +18.9 |
+
+The full copy brings the next read within 1 mV of its level. With it and its delay stage the macro drew 253.2 uW at tt, against the 250 uW limit and 204.1 uW without them (macro_power, schematic). The copy itself takes about 24 fC a read from VDD, which is about 17 uW over the 16 columns, so most of the difference is in the delay stage, whose slow ramp holds the next inverter half on. A delay stage without that ramp is the next thing to try. A copy cut to 70 % left VREF further from its level at the next read than none at all, because at the reset XMIR returns all of its charge while the copy takes back only 70 % of it. Part compensation is therefore no use. The other way is a VREF source below 10 kOhm: with 130 fF and the 16 input gates (about 0.6 pF), 2 kOhm would settle the kick to well under 1 mV within the 10 ns between SAE and the next read.
 
 ## Read energy
 
