@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.wrdata import DataError, read_table  # noqa: E402
 
 DATA = "read_access.dat"
-SENSE_SIGMAS_MV = 6 * 6.0
+# Read margin the sense amplifier may take: six sigmas at the specification's
+# 10 mV limit, plus the 15 mV that the sense_offset_mean row allows its mean.
+SENSE_MARGIN_MV = 6 * 10.0 + 15.0
 COLUMNS = ["time", "v(vdd)", "v(rwl15)", "v(qa)", "v(qb)", "v(rbla)", "v(rblb)", "v(sae)", "v(vref)"]
 
 
@@ -81,11 +83,11 @@ def measure(table):
     figures["t_sae_to_q_ns"] = (last - sae) * 1e9
 
     # How many times weaker than the replica cell a data cell may be and still
-    # reach VREF less six offset sigmas by SAE, taking the discharge as linear.
+    # reach VREF less the sense margin by SAE, taking the discharge as linear.
     below = table["v(vref)"] - table["v(rblb)"]
-    cross = first_crossing(time, below, SENSE_SIGMAS_MV / 1000, rising=True, after=rwl)
+    cross = first_crossing(time, below, SENSE_MARGIN_MV / 1000, rising=True, after=rwl)
     if cross is None or cross > sae:
-        raise DataError("RBL of the 0 column is not below VREF by six offset sigmas at SAE")
+        raise DataError("RBL of the 0 column is not below VREF by the sense margin at SAE")
     figures["read0_weak_factor"] = (sae - rwl) / (cross - rwl)
     return figures
 

@@ -85,8 +85,8 @@ def test_outputs_before_sae_fail():
 
 
 def test_weak_factor():
-    # RBLB falls 1.3 V/ns from 10.2 ns and passes VREF - 36 mV at 10.4046 ns
-    cross = 10.2 + (VDD - 1.44 + 0.036) / 1.3
+    # RBLB falls 1.3 V/ns from 10.2 ns and passes VREF - 75 mV at 10.4346 ns
+    cross = 10.2 + (VDD - 1.44 + 0.075) / 1.3
     expected = (10.9 - 10.1) / (cross - 10.1)
     assert measure(table())["read0_weak_factor"] == pytest.approx(expected, rel=0.01)
 
