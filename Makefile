@@ -1,16 +1,20 @@
 # Jervale build and test
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/jervale.toml
+COLUMN_CONFIG := signoff/jervale_column.toml
 
 GENERATED := cells/jervale_macro.spice \
 	cells/jervale_array.spice \
 	benches/macro_rw_stimulus.inc \
-	benches/macro_power_stimulus.inc
+	benches/macro_power_stimulus.inc \
+	benches/vref_recovery.sp \
+	benches/macro_standby.sp
 
-.PHONY: all build check-generated sim test test-unit signoff doe clean FORCE
+.PHONY: all build layout check-generated sim test test-unit signoff crossings doe clean FORCE
 
-all: build
+all: build layout
 
 # generated files are made again on every build and must equal the committed ones
 FORCE:
@@ -23,6 +27,15 @@ cells/jervale_macro.spice cells/jervale_array.spice: cells/gen_macro.py FORCE
 benches/%_stimulus.inc: measure/march.py FORCE
 	$(PYTHON) measure/march.py stimulus $* $@
 
+benches/vref_recovery.sp benches/macro_standby.sp: benches/gen_decks.py measure/vref_recovery.py FORCE
+	$(PYTHON) benches/gen_decks.py $(basename $(notdir $@)) $@
+
+# the drawn column, never committed
+layout: build/gds/jervale_column.gds
+
+build/gds/jervale_column.gds: FORCE
+	$(LAYOUT_PYTHON) layout/jervale_column.py
+
 # whole macro, march at typical
 sim: build
 	$(SIGNOFF) sim $(CONFIG) macro_rw --corner tt
@@ -30,9 +43,10 @@ sim: build
 test-unit:
 	$(PYTHON) -m pytest -q tests doe/tests
 
-signoff: build
+signoff: build layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	$(SIGNOFF) run $(COLUMN_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 check-generated: build
@@ -42,6 +56,10 @@ check-generated: build
 	$(PYTHON) -m doe check
 
 test: check-generated test-unit signoff
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: build layout
+	$(PYTHON) benches/crossings.py -j 2
 
 doe:
 	$(PYTHON) -m doe run

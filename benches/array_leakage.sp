@@ -1,5 +1,4 @@
 Jervale standby leakage of 16 columns and the replica, both data states
-.include ../cells/jervale_column.spice
 .include ../cells/jervale_replica.spice
 .include ../cells/jervale_array.spice
 
@@ -18,7 +17,7 @@ Vwwl wwl_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 2.5n {vdd} 2.6n 0)
 Rwwl wwl_src WWLW 1k
 .param vref_ratio=0.8
 Vref vref_src 0 {vref_ratio*vdd}
-Rvref vref_src VREF 10k
+Rvref vref_src VREF 5k  $ the pin table's largest VREF source impedance
 Cvref VREF 0 130f
 
 * write bitlines, held high in standby

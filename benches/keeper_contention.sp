@@ -85,13 +85,14 @@ end
 
 let keeper_ua = i(vrbl_keeper)[n]*1e6
 let cell_ua = -i(vrbl_cell)[n]*1e6
-if keeper_ua <= 0
+if keeper_ua le 0
   echo "keeper_contention: the keeper sources no current at VREF"
   quit 1
 end
 let read_ratio = cell_ua/keeper_ua
 let rbl_hold_v = v(rbl_hold)[n]
-let hold_margin_mv = 1000*(rbl_hold_v - 0.8*vdd_level) - 36
+* held RBL must clear VREF by the 75 mV sense margin that read_access uses too
+let hold_margin_mv = 1000*(rbl_hold_v - 0.8*vdd_level) - 75
 echo "keeper_ua = $&keeper_ua"
 echo "cell_ua = $&cell_ua"
 echo "read_ratio = $&read_ratio"

@@ -1,5 +1,4 @@
 Jervale macro, supply power for alternating reads and writes at 50 MHz
-.include ../cells/jervale_column.spice
 .include ../cells/jervale_replica.spice
 .include ../cells/jervale_macro.spice
 .include macro_power_stimulus.inc
@@ -8,7 +7,7 @@ Jervale macro, supply power for alternating reads and writes at 50 MHz
 Vdd VDD 0 {vdd}
 .param vref_ratio=0.8
 Vref vref_src 0 {vref_ratio*vdd}
-Rvref vref_src VREF 10k
+Rvref vref_src VREF 5k  $ the pin table's largest VREF source impedance
 
 Xmacro CLK WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15

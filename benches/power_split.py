@@ -55,7 +55,7 @@ def deck():
     lines.append((ROOT / "benches/macro_power_stimulus.inc").read_text())
     lines.append("Vdd VDD 0 {vdd}")
     lines += [f"V{name} VDD_{name.upper()} 0 {{vdd}}" for name in GROUPS.values()]
-    lines += ["Vref vref_src 0 {0.8*vdd}", "Rvref vref_src VREF 10k",
+    lines += ["Vref vref_src 0 {0.8*vdd}", "Rvref vref_src VREF 5k",
               "Xmacro CLK WE A0 A1 A2 A3", "+ " + " ".join(f"D{i}" for i in range(16)),
               "+ " + " ".join(f"Q{i}" for i in range(16)),
               "+ VREF VDD 0 " + " ".join(f"VDD_{name.upper()}" for name in GROUPS.values()) + " jervale_macro"]

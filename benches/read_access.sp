@@ -1,12 +1,11 @@
 Jervale read access of row 15, both stored values, through the row driver and SAE latch
-.include ../cells/jervale_column.spice
 .include ../cells/jervale_replica.spice
 
 * supply and reference
 Vdd VDD 0 {vdd}
 .param vref_ratio=0.8
 Vref vref_src 0 {vref_ratio*vdd}
-Rvref vref_src VREF 10k
+Rvref vref_src VREF 5k  $ the pin table's largest VREF source impedance
 Cvref VREF 0 130f
 
 * one read of word 15, CLK rising at 10 ns

@@ -28,45 +28,4 @@ Xdummy VDD VSS VDD VSS RBL VDD VSS jervale_bitcell
 Xpre RBL PCHB VDD VSS jervale_rblpre
 Xsense RBL VREF SAE Q VDD VSS jervale_sense
 
-* bitline and control wires
-Crbl RBL VSS 10f  $ wire estimate: 50 um met1 at 0.2 fF/um
-Cwbl WBL VSS 8.5f  $ wire estimate: 42.5 um met1 at 0.2 fF/um
-Cwblb WBLB VSS 8.5f  $ wire estimate: 42.5 um met1 at 0.2 fF/um
-Csae SAE VSS 0.8f  $ wire estimate: 4 um across the column at 0.2 fF/um
-Cpchb PCHB VSS 0.8f  $ wire estimate: 4 um across the column at 0.2 fF/um
-Cvref VREF VSS 0.8f  $ wire estimate: 4 um across the column at 0.2 fF/um
-
-* wordline segments, one cell width each
-Cwwl0 WWL0 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl1 WWL1 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl2 WWL2 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl3 WWL3 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl4 WWL4 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl5 WWL5 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl6 WWL6 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl7 WWL7 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl8 WWL8 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl9 WWL9 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl10 WWL10 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl11 WWL11 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl12 WWL12 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl13 WWL13 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl14 WWL14 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Cwwl15 WWL15 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl0 RWL0 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl1 RWL1 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl2 RWL2 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl3 RWL3 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl4 RWL4 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl5 RWL5 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl6 RWL6 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl7 RWL7 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl8 RWL8 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl9 RWL9 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl10 RWL10 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl11 RWL11 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl12 RWL12 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl13 RWL13 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl14 RWL14 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl15 RWL15 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
 .ends

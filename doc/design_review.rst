@@ -6,7 +6,10 @@ the plan looked for faults in it. Each finding below was fixed in the plan.
 The last column names the bench, test or run that covers it, or says
 plainly that nothing covers it yet. Rows 1 to 10 come from the first review and
 rows 11 and 12 from a second reading of the plan. Row 13 was found in the
-first whole-macro run.
+first whole-macro run. Rows 14 to 17 come from a reading of the landed
+netlists and of ``read_access`` waveforms at ss, -40 C, 1.62 V on the
+schematic, and rows 18 to 22 from a review of the plan for the drawn column,
+the model and the self-test logic.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +153,99 @@ first whole-macro run.
        write-pulse chain and lighter write-driver enable.
      - ``macro_power`` at tt (row ``supply_power``) and ``sense_offset`` at
        every corner.
+   * - 14
+     - Read of row 15 at ss, -40 C, 1.62 V: RWL at half swing 10.72 ns, SAE
+       11.41 ns, Q of the read of 1 settled 13.06 ns and of the read of 0
+       13.72 ns. The StrongARM's weak tail and the hvt output latch took 2.3 ns
+       of the 3.005 ns, and extraction adds capacitance on exactly those nodes.
+     - serious
+     - Output latch rebuilt as two NAND2 gates with nominal-threshold devices,
+       a 0.84/0.5 tail and a 2.0/0.5 latch pair. SAE to Q fell to 1.31 ns at
+       ss, -40 C on the schematic but is 2.11 ns on the extracted column. Five
+       designs were tried (``doc/sae_to_q_attempts.md``) and none reached
+       1.0 ns, so the row stays open.
+     - The row ``sae_to_q`` holds ``read_access.t_sae_to_q_ns``, SAE at half
+       swing to the later of the two reads valid, at most 1.0 ns at every
+       corner and both temperature ends, on the extracted column.
+   * - 15
+     - Two reads 20 ns apart at ss, -40 C. VREF fell from 1.296 V to 0.99 V at
+       each SAE and recovered through 10 kOhm with a time constant of about
+       6 ns, so the second read started about 15 mV low, by an amount that
+       depended on the first word. ``read_access`` starts from a settled VREF
+       and saw neither effect.
+     - serious
+     - TAIL is held at VDD while SAE is low, which stops the bitlines reading
+       0 from pulling VREF down through the input pair before SAE (13 mV at
+       tt), and VREF's largest source impedance is 5 kOhm, stated in the pin
+       table. Decoupling was not raised.
+     - The row ``vref_recovery`` holds ``vref_recovery.vref_error_mv``, VREF's
+       error as the second SAE starts to rise after an all-zero and after an
+       all-one word, at most 2 mV at every corner, run at the stated maximum
+       source impedance.
+   * - 16
+     - Reading a 0 with a weak cell at ss. The read margin budgeted six offset
+       sigmas of 6 mV (36 mV), but the amplifier's mean offset is about -10 mV
+       at ss and at slow NMOS, fast PMOS, so mean and six sigmas together
+       already took 46 mV.
+     - moderate
+     - The read margin in ``measure/read_access.py`` is now six sigmas of 6 mV
+       plus 12 mV of mean offset (48 mV). ``sense_offset`` drives the column's
+       own RBL port and takes the trip point as v(RBL) and v(VREF) sampled
+       just before SAE rises, with PCHB held high, so the keeper's current
+       through the source resistance does not enter the figure.
+     - ``read0_weak_cell`` on the new budget. The row ``sense_offset_mean``
+       holds the mean of 30 samples of ``sense_offset.offset_mv`` between
+       -12 mV and 12 mV, and ``sense_offset_budget`` holds its sigma at most
+       6 mV, at every corner on the extracted column.
+   * - 17
+     - The radio asleep. The specification's leakage row counts the array only,
+       and the whole macro's standby current with the clock stopped was not
+       measured anywhere. A first deck gave 128 nA (0.50 nA a bit) at ff,
+       105 C, 1.98 V.
+     - moderate
+     - A bench of the whole macro idle.
+     - The row ``macro_standby`` holds ``macro_standby.standby_na_per_bit``
+       at most 3 nA at ff, 105 C, 1.98 V, and the bench prints the periphery's
+       share.
+   * - 18
+     - More decoupling on VREF as the cure for row 15. The kick is a fixed
+       charge, so with 10 kOhm the residue after 18 ns is 306 mV x
+       (0.6 pF / C) x exp(-18 ns / (10 kOhm x C)): 15 mV at 0.6 pF, 34 mV at
+       1.2 pF and 37 mV at 1.8 pF.
+     - serious
+     - Less kick at the amplifier inputs and a lower, stated maximum source
+       impedance, as in row 15. Decoupling was not raised.
+     - ``vref_recovery`` at the stated maximum source impedance, every corner.
+   * - 19
+     - The offset bench moved onto the column's RBL. The keeper sources 2.3 to
+       5.2 uA through the bench's 1 kOhm, so the source voltage at the trip
+       point reads 2.3 to 5.2 mV off.
+     - serious
+     - The trip point is v(RBL) sampled at the column, as in row 16. The mean
+       offset row bounds both signs, since a figure that meets a lone maximum
+       only by being negative would pass a large offset.
+     - ``sense_offset`` and ``sense_offset_mean`` on the extracted column.
+   * - 20
+     - The self-test controller samples Q at the next CLK rising edge, and a
+       model that makes Q unknown at that same edge races it.
+     - serious
+     - The model holds Q until the fastest CLK-to-Q change at ff, and the
+       flow's SDC carries the macro's measured setup, hold and CLK-to-Q.
+     - Pending: the model and the controller are not built yet.
+   * - 21
+     - A deceptive read-destructive fault is never seen by March C-, so a
+       bench that expects it flagged can never reach zero failures.
+     - serious
+     - The bench injects it with the expected verdict 'passes' and lists it as
+       a known escape; the read-destructive fault that returns the flipped
+       value is injected with the verdict 'fails'.
+     - Pending: the controller and its bench are not built yet.
+   * - 22
+     - The planned model fault, a replica discharging cell left open, moves
+       access by under 0.7 ns and leaves model agreement unchanged, so nothing
+       fails.
+     - moderate
+     - A slip with a large effect on a model figure that has a row, such as
+       the cell pull-up length typed as 0.15 instead of 0.5 against a row on
+       the model's leakage per bit at ff.
+     - Pending: the model is not built yet.

@@ -29,7 +29,7 @@ BACKGROUND = FAR_WORD ^ 0xFFFF
 ORDERS = (("zero", ZERO_ROW, 30.0), ("one", ONE_ROW, 150.0))
 STOP_NS = ORDERS[-1][2] + 2 * PERIOD_NS
 
-COLUMNS = ["time", "v(vdd)", "v(vref)", "v(xmacro.sae)"] + [f"v(q{bit})" for bit in range(BITS)]
+COLUMNS = ["time", "v(vdd)", "v(vref)", "v(sae)"] + [f"v(q{bit})" for bit in range(BITS)]
 
 
 def stored_word(row):
@@ -69,7 +69,7 @@ def measure(table):
     if vdd <= 0:
         raise DataError("supply is not positive")
 
-    starts = rising_crossings(time, table["v(xmacro.sae)"], 0.1 * vdd)
+    starts = rising_crossings(time, table["v(sae)"], 0.1 * vdd)
     figures = {}
     errors = []
     for name, _row, edge in ORDERS:

@@ -19,13 +19,20 @@ def test_checkerboard_alternates_by_row_and_bit():
 
 def test_every_cell_is_set_once():
     deck = gen_decks.macro_standby()
-    for prefix in ("xmacro.", "xarray."):
-        for row in (0, 15):
-            for bit in (0, 15):
-                assert deck.count(f"v({prefix}xcol{bit}.xcell{row}.q)=") == 1
+    for row in (0, 15):
+        for bit in (0, 15):
+            assert deck.count(f"v(xcol{bit}.xcell{row}.q)=") == 1
     # row 0 bit 1 stores 1 in the checkerboard, row 0 bit 0 stores 0
-    assert "v(xarray.xcol1.xcell0.q)={vdd}" in deck
-    assert "v(xarray.xcol0.xcell0.q)=0" in deck
+    assert "v(xcol1.xcell0.q)={vdd}" in deck
+    assert "v(xcol0.xcell0.q)=0" in deck
+
+
+def test_array_has_its_own_supply():
+    deck = gen_decks.macro_standby()
+    assert "+ WBL15 WBLB15 RBL15 PCHB SAE VREF Q15 VDD_ARRAY 0 jervale_column" in deck
+    assert "+ RWLD PCHB SAE_RAW VDD_ARRAY 0 jervale_replica" in deck
+    assert "WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl" in deck
+    assert " VSS" not in deck
 
 
 def test_clock_rises_once_a_read():

@@ -36,7 +36,7 @@ def table(drop_zero=0.3, drop_one=0.2, residue_zero=-0.006, residue_one=0.003, w
         # a linear recovery from the drop to the residue at the second SAE, then settled again
         span = (time >= first) & (time < second + 5e-9)
         level[span] = SETTLED + np.interp(time[span], [first, second, second + 5e-9], [-drop, residue, 0])
-    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vref)": level, "v(xmacro.sae)": sae}
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vref)": level, "v(sae)": sae}
     columns.update({f"v(q{bit})": q[bit] for bit in range(vref.BITS)})
     return columns
 
@@ -80,7 +80,7 @@ def test_wrong_bit_is_reported():
 
 def test_missing_sae_fails():
     data = table()
-    data["v(xmacro.sae)"] = np.where(data["time"] > 160e-9, 0.0, data["v(xmacro.sae)"])
+    data["v(sae)"] = np.where(data["time"] > 160e-9, 0.0, data["v(sae)"])
     with pytest.raises(DataError):
         vref.measure(data)
 
@@ -133,5 +133,5 @@ def test_generated_deck_matches_schedule():
     assert f"tran 0.1n {vref.STOP_NS:g}n" in deck
     assert ".param vref_source_ohms=" in deck
     # the far row's word, bit 0 is 1 and bit 1 is 0
-    assert "v(xmacro.xcol0.xcell15.q)={vdd}" in deck
-    assert "v(xmacro.xcol1.xcell15.q)=0" in deck
+    assert "v(xcol0.xcell15.q)={vdd}" in deck
+    assert "v(xcol1.xcell15.q)=0" in deck

@@ -1,11 +1,10 @@
 Jervale sense amplifier input offset with a planted offset between the sampled RBL and the column
-.include ../cells/jervale_column.spice
 
 * supply and reference, VREF decoupled as in the macro
 Vdd VDD 0 {vdd}
 .param vref_ratio=0.8
 Vref vref_src 0 {vref_ratio*vdd}
-Rvref vref_src VREF 10k
+Rvref vref_src VREF 5k  $ the pin table's largest VREF source impedance
 Cvref VREF 0 130f
 
 * RBL source, stepped by the search below

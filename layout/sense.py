@@ -1,0 +1,463 @@
+"""Draws jervale_sense, the StrongARM sense amplifier with its output latch."""
+
+import os
+import re
+import sys
+from collections import defaultdict, namedtuple
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tech import (BOUNDARY, CONTACT, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
+                  MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, TAP, VIA, Drawing, snap, tap)
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+SCHEMATIC = ROOT / "cells" / "jervale_sense.spice"
+
+# device sizes (W, L in um), as in the schematic
+SIZES = {
+    "XMIL": (2.5, 1.0, "nfet_01v8"),
+    "XMIR": (2.5, 1.0, "nfet_01v8"),
+    "XMT": (0.84, 0.5, "nfet_01v8"),
+    "XMNL": (2.0, 0.5, "nfet_01v8"),
+    "XMNR": (2.0, 0.5, "nfet_01v8"),
+    "XMPL": (0.42, 0.25, "pfet_01v8"),
+    "XMPR": (0.42, 0.25, "pfet_01v8"),
+    "XMR1": (0.42, 0.15, "pfet_01v8"),
+    "XMR2": (0.42, 0.15, "pfet_01v8"),
+    "XMR3": (0.42, 0.15, "pfet_01v8"),
+    "XMR4": (0.42, 0.15, "pfet_01v8"),
+    "XMR5": (0.84, 0.15, "pfet_01v8"),
+    "XMAP1": (0.8, 0.25, "pfet_01v8"),
+    "XMAP2": (0.42, 0.5, "pfet_01v8"),
+    "XMAN1": (0.5, 0.15, "nfet_01v8"),
+    "XMAN2": (0.5, 0.15, "nfet_01v8"),
+    "XMBP1": (0.8, 0.25, "pfet_01v8"),
+    "XMBP2": (0.42, 0.5, "pfet_01v8"),
+    "XMBN1": (0.5, 0.15, "nfet_01v8"),
+    "XMBN2": (0.5, 0.15, "nfet_01v8"),
+    "XMOP": (1.5, 0.25, "pfet_01v8"),
+    "XMON": (0.84, 0.15, "nfet_01v8"),
+}
+
+# The input pair is a 2 x 2 quad with a dummy at each end of its rows, 6.7 um across, so the tile
+# spans two column pitches.
+WIDTH = 7.2
+CENTRE = WIDTH / 2
+
+# Rows from the bottom up. A chain is one diffusion strip, written as nets between gates, a gate as
+# (device, gate net). "DUMMY" is a gate with source, drain and gate on VSS, which LVS drops.
+# A device split into fingers appears once a finger, and every finger gets W / fingers.
+FINGERS = {"XMIL": 2, "XMIR": 2, "XMR5": 2}
+ROWS = [
+    [["Q", ("XMON", "QIB"), "VSS"]],
+    [["Q", ("XMOP", "QIB"), "VDD"]],
+    [["QI", ("XMAP2", "QIB"), "VDD", ("XMBP2", "QI"), "QIB"]],
+    [["QI", ("XMAP1", "OUTL"), "VDD", ("XMBP1", "OUTR"), "QIB"]],
+    [["VDD", ("XMR1", "SAE"), "OUTL", ("XMPL", "OUTR"), "VDD", ("XMPR", "OUTL"), "OUTR", ("XMR2", "SAE"), "VDD"]],
+    [["DL", ("XMR3", "SAE"), "VDD", ("XMR5", "SAE"), "TAIL", ("XMR5", "SAE"), "VDD", ("XMR4", "SAE"), "DR"]],
+    [["QI", ("XMAN1", "QIB"), "QA", ("XMAN2", "OUTL"), "VSS", ("XMBN2", "OUTR"), "QB", ("XMBN1", "QI"), "QIB"]],
+    [["OUTL", ("XMNL", "OUTR"), "DL"], ["DR", ("XMNR", "OUTL"), "OUTR"]],
+    [["TAIL", ("XMT", "SAE"), "VSS"]],
+    [["VSS", ("DUMMY", "VSS"), "VSS"], ["DR", ("XMIR", "VREF"), "TAIL", ("XMIL", "RBL"), "DL"],
+     ["VSS", ("DUMMY", "VSS"), "VSS"]],
+    [["VSS", ("DUMMY", "VSS"), "VSS"], ["DL", ("XMIL", "RBL"), "TAIL", ("XMIR", "VREF"), "DR"],
+     ["VSS", ("DUMMY", "VSS"), "VSS"]],
+]
+DUMMY = (1.25, 1.0, "nfet_01v8")
+
+# met2 trunks: fixed by the tile above, and mirrored pairs about the centre line, which keep the
+# two halves of the amplifier alike
+FIXED = {"RBL": 0.95, "VDD": 1.80, "VSS": 2.42}
+MIRRORED = {"DL": 3.3, "OUTL": 2.9, "QI": 1.2}
+PARTNER = {"DL": "DR", "OUTL": "OUTR", "QI": "QIB"}
+for left, right in list(PARTNER.items()):
+    PARTNER[right] = left
+    MIRRORED[right] = snap(WIDTH - MIRRORED[left])
+# VSS gets a second line mirroring its fixed one, so that the trunks between them see alike
+# neighbours, and other trunks keep out of that band.
+SHIELD = ("VSS", snap(WIDTH - FIXED["VSS"]))
+BAND = 1.4
+# SAE gets mirrored lines too, so that each of its stubs crosses the band whole. TAIL runs from
+# the pair up to its reset row, where a second line left SAE no room, so it has one.
+TWIN = {"SAE"}
+# VREF keeps to the far side from RBL. Beside RBL's line, 2.3 fF of coupling carried the fall of
+# every bitline reading 0 into the reference of all 16 amplifiers.
+APART = {"VREF": snap(WIDTH - 0.3)}
+EDGE = {"VREF": "right", "SAE": "across", "Q": "right"}
+SHAPE = {}
+
+# spacing of the drawing, um
+END_REGION = 0.29
+INNER_REGION = 0.42
+CHAIN_GAP = 0.27
+TAP_SIDE = 0.41
+LEVEL = 0.40
+GATE_PAD_OFFSET = 0.36  # poly contact centre below the diffusion, clear of the lowest diffusion contact's li
+STUB_HALF = (0.16, 0.13)  # met1 stub beyond mcon and via, x and y
+TRUNK_SPACE = 0.40
+TRUNK_GRID = [snap(0.3 + 0.1 * k) for k in range(67)]
+SIDE_MARGIN = 0.32  # a row gets taps only where their implant stays this far inside the sides
+TOP_MARGIN = 0.6
+
+
+def schematic_sizes(path=SCHEMATIC):
+    """W, L and flavour of each MOSFET in the schematic."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("XM"):
+            continue
+        model = words[5].replace("sky130_fd_pr__", "")
+        size = dict(re.findall(r"(\w+)=([\d.]+)", line))
+        found[words[0]] = (float(size["w"]), float(size["l"]), model)
+    return found
+
+
+def check_sizes():
+    """Stops when the table above and the schematic disagree."""
+    drawn = {item[0] for row in ROWS for chain in row for item in chain if isinstance(item, tuple)}
+    drawn.discard("DUMMY")
+    schematic = schematic_sizes()
+    faults = [f"{name}: table {SIZES.get(name)}, schematic {schematic.get(name)}"
+              for name in sorted(set(schematic) | set(SIZES) | drawn)
+              if schematic.get(name) != SIZES.get(name) or name not in drawn]
+    if faults:
+        raise SystemExit("sizes differ from " + str(SCHEMATIC) + ":\n  " + "\n  ".join(faults))
+
+
+def gate_size(device):
+    if device == "DUMMY":
+        return DUMMY
+    w, l, flavour = SIZES[device]
+    return w / FINGERS.get(device, 1), l, flavour
+
+
+def chain_size(chain):
+    """Width of the diffusion strip, its gate lengths and its common W and flavour"""
+    gates = [gate_size(item[0]) for item in chain if isinstance(item, tuple)]
+    widths, flavours = {g[0] for g in gates}, {g[2] for g in gates}
+    assert len(widths) == 1 and len(flavours) == 1, f"chain {chain} mixes widths or flavours"
+    length = 2 * END_REGION + INNER_REGION * (len(gates) - 1) + sum(g[1] for g in gates)
+    return length, widths.pop(), flavours.pop()
+
+
+def contact_rows(w):
+    count = max(1, int((w - 0.12 - CONTACT) / 0.34 + 1e-9) + 1)
+    return [w / 2 + 0.34 * (k - (count - 1) / 2) for k in range(count)]
+
+
+Terminal = namedtuple("Terminal", "net x y side")
+
+
+def place_row(row):
+    """x positions of a row's chains and taps; symmetric rows stay symmetric about the centre"""
+    sizes = [chain_size(chain) for chain in row]
+    total = sum(s[0] for s in sizes) + CHAIN_GAP * (len(row) - 1)
+    x = CENTRE - total / 2
+    starts = []
+    for size in sizes:
+        starts.append(x)
+        x += size[0] + CHAIN_GAP
+    left, right = starts[0], starts[-1] + sizes[-1][0]
+    room = TAP_SIDE + CHAIN_GAP + IMPLANT_ENCLOSURE
+    taps = []
+    if left - room >= SIDE_MARGIN and right + room <= WIDTH - SIDE_MARGIN:
+        taps = [left - CHAIN_GAP - TAP_SIDE / 2, right + CHAIN_GAP + TAP_SIDE / 2]
+    return starts, sizes, taps
+
+
+def draw_row(d, row, bottom, pmos, internal):
+    """Diffusion, gates, implants and contacts of one row; returns its terminals and its top"""
+    starts, sizes, taps = place_row(row)
+    terminals, pads = [], []
+    top = bottom + max(s[1] for s in sizes)
+    pad_y = bottom - GATE_PAD_OFFSET
+    for chain, start, (length, w, flavour) in zip(row, starts, sizes):
+        d.box(DIFF, start, bottom, start + length, bottom + w)
+        implant, threshold = FLAVOURS[flavour]
+        x = start
+        for index, item in enumerate(chain):
+            if isinstance(item, tuple):
+                device, net = item
+                l = gate_size(device)[1]
+                d.box(POLY, x, pad_y, x + l, bottom + w + POLY_ENDCAP)
+                centre = x + l / 2
+                half = max(l, CONTACT + 0.1) / 2
+                d.box(POLY, centre - half, pad_y - 0.165, centre + half, pad_y + 0.165)
+                d.square(LICON, centre, pad_y, CONTACT)
+                pads.append(centre)
+                if threshold:
+                    d.box(threshold, x - LVTN_ENCLOSURE, bottom - LVTN_ENCLOSURE, x + l + LVTN_ENCLOSURE,
+                          bottom + w + LVTN_ENCLOSURE)
+                terminals.append(Terminal(net, centre, pad_y + 0.165, "gate"))
+                x += l
+                continue
+            region = END_REGION if index in (0, len(chain) - 1) else INNER_REGION
+            centre = x + region / 2
+            if item not in internal:
+                rows = contact_rows(w)
+                for y in rows:
+                    d.square(LICON, centre, bottom + y, CONTACT)
+                terminals.append(Terminal(item, centre, bottom + rows[0] - 0.165, "diff"))
+            x += region
+    implant = PSDM if pmos else NSDM
+    left, right = starts[0], starts[-1] + sizes[-1][0]
+    # An implant this close to the side would stand under its spacing from the neighbour's, so it runs to the edge.
+    low, high = left - IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE
+    low, high = (0 if low < 0.19 else low), (WIDTH if high > WIDTH - 0.19 else high)
+    d.box(implant, low, bottom - IMPLANT_ENCLOSURE, high, top + IMPLANT_ENCLOSURE)
+    for x in taps:
+        tap(d, x, bottom + TAP_SIDE / 2, "ntap" if pmos else "ptap")
+        terminals.append(Terminal("VDD" if pmos else "VSS", x, bottom + TAP_SIDE / 2 - 0.165, "diff"))
+    d.box(NPC, min(pads) - 0.185, pad_y - 0.185, max(pads) + 0.185, pad_y + 0.185)
+    return terminals, top, pad_y
+
+
+def internal_nets():
+    """Nets that join two gates of one chain and nothing else need no contact."""
+    count = defaultdict(int)
+    for row in ROWS:
+        for chain in row:
+            for index, item in enumerate(chain):
+                if isinstance(item, str):
+                    count[item] += 1
+                else:
+                    count[item[1]] += 1
+    return {net for net, n in count.items() if n == 1}
+
+
+def span(net, xs, trunk):
+    points = list(xs) + list(trunk or [])
+    return min(points) - STUB_HALF[0], max(points) + STUB_HALF[0]
+
+
+def pack_levels(groups, trunks):
+    """Nets of one row side into met1 levels; nets whose trunk is known share a level where they fit."""
+    levels, done = [], set()
+    for net, xs in sorted(groups.items(), key=lambda item: (item[0] not in trunks, item[0])):
+        if net in done:
+            continue
+        if net not in trunks:
+            levels.append({"nets": [net], "spans": [], "shared": False})
+            continue
+        group = [net] + ([PARTNER[net]] if PARTNER.get(net) in groups else [])
+        done.update(group)
+        spans = [span(one, groups[one], trunks[one]) for one in group]
+        if len(spans) == 2 and not apart(spans[0], [spans[1]]):
+            levels.append({"nets": [group[0]], "spans": [spans[0]], "shared": True, "split": 1})
+            levels.append({"nets": [group[1]], "spans": [spans[1]], "shared": True, "split": 2})
+            continue
+        for level in levels:
+            if level["shared"] and all(apart(one, level["spans"]) for one in spans):
+                level["nets"] += group
+                level["spans"] += spans
+                break
+        else:
+            levels.append({"nets": group, "spans": spans, "shared": True})
+
+    # A pair that crosses takes two levels. They go nearest the row, with another net between
+    # them and an empty level beyond, so that both halves see the same neighbours.
+    firsts = [level for level in levels if level.get("split") == 1]
+    seconds = [level for level in levels if level.get("split") == 2]
+    rest = [level for level in levels if "split" not in level]
+    rest.sort(key=lambda level: level["shared"])
+    ordered = []
+    for first, second in zip(firsts, seconds):
+        ordered += [first] + ([rest.pop(0)] if rest else []) + [second, {"nets": [], "spans": [], "shared": False}]
+    return ordered + rest
+
+
+def apart(one, others):
+    return all(one[1] + 0.14 <= other[0] or one[0] >= other[1] + 0.14 for other in others)
+
+
+def draw_sense(layout, name="jervale_sense"):
+    cell = layout.create_cell(name)
+    d = Drawing(layout, cell)
+    internal = internal_nets()
+
+    # trunks of the fixed and mirrored nets are known before the rows are stacked
+    known = {net: [x] for net, x in {**FIXED, **MIRRORED}.items()}
+    known[SHIELD[0]].append(SHIELD[1])
+
+    # rows, bottom up, each with its gate levels below and its diffusion levels above
+    pmos_rows = [all(FLAVOURS[chain_size(c)[2]][0] == PSDM for c in row) for row in ROWS]
+    y = 0.5
+    stubs = []  # (net, y, xs)
+    nwell = [None, None]
+    for number, row in enumerate(ROWS):
+        # a first drawing, thrown away, gives the gate levels and so the row's bottom
+        probe = db.Layout()
+        probe_cell = probe.create_cell("probe")
+        terminals, _, _ = draw_row(Drawing(probe, probe_cell), row, 0.0, pmos_rows[number], internal)
+        gates = defaultdict(list)
+        for t in terminals:
+            if t.side == "gate" and t.net not in internal:
+                gates[t.net].append(t.x)
+        gate_levels = pack_levels(gates, known)
+        # The two inputs never take neighbouring levels: a VSS level runs between them, because
+        # RBL swings by a volt before SAE and every femtofarad to VREF moves the reference.
+        nets = {net for level in gate_levels for net in level["nets"]}
+        if {"RBL", "VREF", "VSS"} <= nets:
+            order = {"VREF": 0, "VSS": 1, "RBL": 2}
+            gate_levels.sort(key=lambda level: min((order.get(net, 3) for net in level["nets"]), default=3))
+        lowest_pad = y + max(LEVEL * (len(gate_levels) - 1), 0.02)  # li of a lone gate contact reaches 0.08 lower
+        bottom = lowest_pad + GATE_PAD_OFFSET
+        terminals, top, pad_y = draw_row(d, row, bottom, pmos_rows[number], internal)
+        for k, level in enumerate(gate_levels):
+            level_y = pad_y - LEVEL * k
+            for net in level["nets"]:
+                xs = [t.x for t in terminals if t.side == "gate" and t.net == net]
+                for x in xs:
+                    d.box(LI, x - 0.085, min(level_y - 0.085, pad_y - 0.165), x + 0.085, pad_y + 0.165)
+                stubs.append((net, level_y, xs))
+        diffs = defaultdict(list)
+        for t in terminals:
+            if t.side == "diff":
+                diffs[t.net].append(t)
+        diff_levels = pack_levels({net: [t.x for t in ts] for net, ts in diffs.items()}, known)
+        for k, level in enumerate(diff_levels):
+            level_y = top + LEVEL * k
+            for net in level["nets"]:
+                for t in diffs[net]:
+                    d.box(LI, t.x - 0.085, t.y, t.x + 0.085, level_y + 0.085)
+                stubs.append((net, level_y, [t.x for t in diffs[net]]))
+        if pmos_rows[number]:
+            nwell[0] = bottom - 0.18 if nwell[0] is None else nwell[0]
+            nwell[1] = top + 0.18
+        y = top + LEVEL * (len(diff_levels) - 1) + LEVEL
+    height = snap(y - LEVEL + 0.13 + TOP_MARGIN)
+    d.box(NWELL, 0, nwell[0], WIDTH, nwell[1])
+
+    # trunks: one met2 line a net, placed where it meets no other
+    levels_of = defaultdict(list)
+    for net, level_y, xs in stubs:
+        levels_of[net].append((level_y, xs))
+    trunks = {}
+    for net in MIRRORED:
+        if len(levels_of[net]) > 1:
+            ys = [level_y for level_y, _ in levels_of[net]]
+            trunks[net] = [(MIRRORED[net], min(ys), max(ys))]
+    reach = [t for net in ("DL", "OUTL") for t in trunks.get(net, [])]
+    reach = min(t[1] for t in reach), max(t[2] for t in reach)
+    for net in FIXED:
+        low = min(level_y for level_y, _ in levels_of[net])
+        trunks[net] = [(FIXED[net], low, height)]
+    net, x = SHIELD
+    ys = [level_y for level_y, _ in levels_of[net]]
+    trunks[net] = [(FIXED[net], min(ys + [reach[0]]), height), (x, reach[0], max(ys + [reach[1]]))]
+
+    def free(x, low, high):
+        inside = low - 0.46 < reach[1] and reach[0] - 0.46 < high
+        return (abs(x - CENTRE) >= BAND - 1e-6 or not inside) and all(
+            abs(x - other[0]) >= TRUNK_SPACE - 1e-6 or low - 0.46 >= other[2] or other[1] - 0.46 >= high
+            for lines in trunks.values() for other in lines)
+
+    loose = [net for net in levels_of if net not in trunks and len(levels_of[net]) > 1]
+    loose.sort(key=lambda net: (net not in TWIN, -(max(l[0] for l in levels_of[net]) - min(l[0] for l in levels_of[net]))))
+    for net in loose:
+        ys = [level_y for level_y, _ in levels_of[net]]
+        low, high = min(ys), max(ys)
+
+        def cost(x):
+            return sum(max(0, min(xs) - x, x - max(xs)) for _, xs in levels_of[net])
+
+        if net in APART:
+            choices = [APART[net]] if free(APART[net], low, high) else []
+        elif net in TWIN:
+            choices = [x for x in TRUNK_GRID if x < CENTRE and free(x, low, high) and free(snap(WIDTH - x), low, high)]
+        else:
+            choices = [x for x in TRUNK_GRID if x <= WIDTH - 0.3 and free(x, low, high)]
+        if not choices:
+            raise SystemExit(f"no room for the trunk of {net} from {low:.2f} to {high:.2f}: {trunks}")
+        x = min(choices, key=cost)
+        trunks[net] = [(x, low, high)] + ([(snap(WIDTH - x), low, high)] if net in TWIN else [])
+
+    # met1 stubs with their mcon and via, met2 trunks
+    for net, level_y, xs in stubs:
+        lines = [t[0] for t in trunks.get(net, []) if t[1] - 1e-6 <= level_y <= t[2] + 1e-6]
+        low, high = span(net, xs, lines)
+        if EDGE.get(net) == "across" and level_y == min(l[0] for l in levels_of[net]):
+            low, high = 0, WIDTH
+        if EDGE.get(net) == "right" and level_y == max(l[0] for l in levels_of[net]):
+            high = WIDTH
+        d.box(MET1, low, level_y - STUB_HALF[1], high, level_y + STUB_HALF[1])
+        for x in xs:
+            d.square(MCON, x, level_y, CONTACT)
+        for x in lines:
+            d.square(VIA, x, level_y, 0.15)
+            d.box(MET2, x - 0.13, level_y - 0.16, x + 0.13, level_y + 0.16)
+    # Vias of one trunk on neighbouring levels would leave a notch narrower than met2 spacing.
+    vias = defaultdict(list)
+    for net, level_y, _ in stubs:
+        for x, low, high in trunks.get(net, []):
+            if low - 1e-6 <= level_y <= high + 1e-6:
+                vias[x, net].append(level_y)
+    for (x, _), ys in vias.items():
+        ys.sort()
+        for lower, upper in zip(ys, ys[1:]):
+            if upper - lower < LEVEL + 0.1:
+                d.box(MET2, x - 0.13, lower, x + 0.13, upper)
+    for lines in trunks.values():
+        for x, low, high in lines:
+            d.box(MET2, x - 0.07, low, x + 0.07, high)
+
+    # ports
+    for net in FIXED:
+        d.label("met2", net, FIXED[net], height - 0.1)
+    for net, where in EDGE.items():
+        ys = [l[0] for l in levels_of[net]]
+        if where == "across":
+            d.label("met1", net, 0.1, min(ys))
+        else:
+            d.label("met1", net, WIDTH - 0.1, max(ys))
+    d.box(BOUNDARY, 0, 0, WIDTH, height)
+    SHAPE.update(height=height, trunks=trunks, stubs=stubs, edges={net: (min if EDGE[net] == "across" else max)(l[0] for l in levels_of[net])
+                                       for net in EDGE})
+    return cell
+
+
+def sense(layout):
+    """Draws the tile into layout and returns its cell."""
+    return draw_sense(layout)
+
+
+def picture(gds, png, width=7.2, height=30.0, size=300):
+    """A small view of the tile with the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    shown = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, LVTN}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+        view.set_layer_properties(layers, properties)
+        layers.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), size, int(size * height / width))
+
+
+def main():
+    check_sizes()
+    GDS.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = sense(layout)
+    layout.write(str(GDS / "jervale_sense.gds"))
+    print(f"jervale_sense: {WIDTH:g} x {SHAPE['height']:g} um")
+    if "--picture" in sys.argv:
+        picture(GDS / "jervale_sense.gds", ROOT / "doc" / "layout_sense.png", WIDTH, SHAPE["height"])
+
+
+if __name__ == "__main__":
+    main()
