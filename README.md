@@ -26,7 +26,7 @@ The cell's separate read port (MRD under MRA) never disturbs the stored value, s
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and junction areas, because no block is drawn yet. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
+The column (16 cells, the dummy cell, precharge and keeper, and the sense amplifier) is drawn, and every bench that uses it simulates its extracted netlist (Magic, capacitance only). The other blocks (control, decoder, wordline and write drivers, replica) are schematics with estimated wire loads and junction areas. signoff labels a figure "on the schematic" whenever any block of its bench is a schematic, so rows that read the column through the control block carry that label although their column is the extracted one. Rows of the bit cell alone (hold SNM, write margin) and of the keeper are schematic. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
 
 <!-- results begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -56,7 +56,32 @@ Every figure below is from the schematic, with estimated wire loads and junction
 Run: whole CI (.ci/run) on a clean clone of commit 8669b47, 2026-12-25, 8 cores, 26.7 minutes, SIGNOFF OPEN.
 <!-- results end -->
 
-Rows that the specification needs on the extracted column (access time and sense offset) are held on the schematic until the column is drawn. The self-test controller, the timed model and the layout are not built yet, and `signoff/pending` lists them with every other open item, so the run ends SIGNOFF OPEN and nothing is signed off yet.
+The drawn column passes its own configuration, `signoff/jervale_column.toml`: zero DRC errors in KLayout and Magic, an LVS match, and a read of a 1 and a 0 through its own precharge and sense amplifier at every corner. The timed model, the self-test controller and its flow are not built yet, and `signoff/pending` lists them with every other open item, among them the rows `sae_to_q` and `vref_recovery`, which the design misses after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. The run therefore ends SIGNOFF OPEN and nothing is signed off yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | 50 MHz clock; low is precharge, rising edge starts the access |
+| WE | input | 1 writes D into word A, 0 reads word A; sampled at CLK rising |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read; 10 fF load assumed |
+| VREF | analog input | sense reference, 0.8 VDD; source impedance at most 5 kOhm, decoupled by 130 fF inside the macro |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+Inputs may change 0.3 ns after CLK rises, as a flip-flop clocked by CLK launches them. The 5 kOhm limit on VREF's source comes from the back-to-back read case (`vref_recovery`): above it, VREF has not returned from the previous read's kick when the next read fires.
+
+## Layout
+
+| Item | Size |
+|---|---|
+| Bit cell | 3.60 x 2.89 um, 10.40 um2 |
+| Column pitch of the array | 3.60 um (the bit cell's width) |
+| Sense amplifier tile | 7.20 x 31.93 um, two column pitches |
+| Drawn column | 7.20 x 87.36 um, 629 um2 (signoff's `jervale_column.area_um2`) |
+
+`make layout` writes the column's GDS under `build/gds/` from the `klayout.db` scripts in `layout/`. Small pictures of the tiles are `doc/layout_bitcell.png` and `doc/layout_sense.png`, and `doc/column.md` describes the drawing.
 
 ## Design in brief
 
@@ -64,8 +89,8 @@ Rows that the specification needs on the extracted column (access time and sense
 |---|---|
 | Cell | pull-ups pfet_01v8 0.42/0.5, pull-downs 0.42/0.5, write access 0.42/0.25, read stack 0.42/0.15 (W/L in um) |
 | Flavours from the DOE | MNL lvt, MNR nfet_01v8, MAL nfet_01v8, MAR lvt, MRD nfet_01v8, MRA lvt |
-| Reference | VREF = 0.8 VDD from the testbench through 10 kOhm, decoupled by 130 fF of gate oxide in the macro |
-| Sense amplifier | StrongARM, 2.5/1.0 input pair, one weak tail, offset sigma 4.1 to 4.5 mV on the schematic |
+| Reference | VREF = 0.8 VDD from the testbench through 5 kOhm, decoupled by 130 fF of gate oxide in the macro |
+| Sense amplifier | StrongARM, 2.5/1.0 input pair drawn as a common-centroid quad, 0.84/0.5 tail, TAIL reset to VDD, NAND2 output latch |
 | Replica | two discharging cells, inverter tripping near 0.48 VDD at tt |
 | Write pulse | self-timed, 2.8 to 4.4 ns over the corners |
 
@@ -80,13 +105,15 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), prints the open items in `signoff/pending`, and then runs `signoff run signoff/jervale.toml` whole. CI (`.ci/run`) installs what is missing and calls `make test`.
+`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws the column, prints the open items in `signoff/pending`, and then runs `signoff run` whole on `signoff/jervale_column.toml` and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
 
 | Target | What it does |
 |---|---|
 | `make sim` | the whole macro's march at typical, printing the bits read back right |
 | `make test` | everything CI runs |
 | `make test-unit` | the Python tests alone |
+| `make layout` | the drawn column, `build/gds/jervale_column.gds` |
+| `make crossings` | each block's shortest bench at the corner crossings that CI leaves out, recorded in `doc/crossings.md` (outside CI) |
 | `make doe` | the DOE-ILP flow on the sized cell, then applies its choice to `cells/jervale_bitcell.spice` (6.5 minutes with its default of two ngspice processes; not timed with more) |
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and make. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.

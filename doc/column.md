@@ -18,7 +18,7 @@ A column stacks 16 bit cells and one dummy cell on a shared read bitline (RBL). 
 | SAE | Rising edge fires the sense amplifier. Low resets it, and Q keeps its value through the reset |
 | Q | Not inverted: Q is 1 when the read cell stores 1. It changes only after SAE rises |
 | SAE_RAW | Rises once the replica RBL falls below about 0.48 VDD at tt (0.42 VDD at ss, 0.56 VDD at ff) |
-| VREF | DC at 0.8 VDD, fed through 10 kOhm and decoupled inside the macro |
+| VREF | DC at 0.8 VDD, fed through at most 5 kOhm and decoupled inside the macro |
 
 The column's dummy cell has RWL tied to VSS and is held at QB low by its own write port (WWL and WBL at VDD, WBLB at VSS), so its read port only loads RBL. The 16 replica cells are held the same way. The replica's two discharging cells are held at QB high (WBL at VSS, WBLB at VDD), so their read ports conduct whenever RWLD is high and the replica RBL falls about twice as fast as a data RBL.
 
@@ -38,7 +38,7 @@ With the PDK's mismatch on 30 copies of each (`benches/sizing/read_current_sprea
 
 ## Sense amplifier
 
-The amplifier is a StrongARM latch with a 2.5/1.0 input pair, a 1.0/0.5 latch NMOS pair and 0.42/0.25 latch PMOS devices. One tail (0.42/0.5) turns on with SAE, so the input pair integrates for about 0.3 ns at tt before the latch regenerates. The reset PMOS devices return OUTL, OUTR, DL and DR to VDD while SAE is low, which keeps the trip point free of the last read.
+The amplifier is a StrongARM latch with a 2.5/1.0 input pair, a 2.0/0.5 latch NMOS pair and 0.42/0.25 latch PMOS devices. One tail (0.84/0.5) turns on with SAE, so the input pair integrates for about 0.2 ns at tt before the latch regenerates. The reset PMOS devices return OUTL, OUTR, DL, DR and TAIL to VDD while SAE is low, which keeps the trip point free of the last read. TAIL is reset as well because, left floating near VDD less a threshold, it passed the fall of every bitline reading 0 through the pair into VREF before SAE (13 mV at tt in `vref_recovery`, schematic). With TAIL held, the same case gives 1.1 mV.
 
 Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB = NAND(OUTR, QI). While SAE is low both OUT nodes are high and the pair holds its bit. A read of 1 pulls OUTL down and raises QI, a read of 0 pulls OUTR down and raises QIB, and Q is an inverter on QIB. The devices have a nominal threshold, because hvt PMOS devices in the old set and reset path turned on only late in the fall of OUTR at ss and at fast NMOS, slow PMOS, both at -40 C. Each PMOS that sits off with a low drain in standby is 0.25 or 0.5 um long, because at 0.15 um such devices took the 16 amplifiers to 2.7 uA at ff, 105 C. The NMOS driven by OUTL or OUTR sits at the foot of its stack, so that its gate load is the same whatever bit is stored.
 
@@ -49,6 +49,8 @@ Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB 
 | Q | 10 fF in read_access |
 
 ### Timing
+
+The tables in this section and the next were taken before the tail went to 0.84/0.5, the latch NMOS to 2.0/0.5 and TAIL got its reset, and before the column was drawn. The figures of the design as it stands, on the extracted column, are in the README's results table, and the attempts at a faster path are in `doc/sae_to_q_attempts.md`.
 
 `t_sae_to_q_ns` of read_access is the time from SAE at half swing to the later of QA and QB within 10 % of its rail. The new figures are from `signoff sim` of read_access on the schematic, the old ones from the same bench on the design before this change.
 
@@ -82,6 +84,8 @@ With this amplifier the macro draws 204.1 uW at tt for alternating reads and wri
 
 ### VREF kickback
 
+This section describes the amplifier before the TAIL reset and the 5 kOhm source. The back-to-back case is now the bench `vref_recovery` (see the README and `doc/failures/vref_layout_coupling.md`).
+
 When the amplifiers fire, TAIL and DR fall to ground and XMIR forms its full channel, whose charge comes from VREF. This is about 13 fC an amplifier at ss, -40 C and 16 fC at tt, and with 16 amplifiers it pulls VREF down by 300 to 400 mV. At the reset XMIR returns the charge, so the error at the next read is what is left of the two steps after they decay through the 10 kOhm source.
 
 A compensation device was built and measured, and is not in the design because the supply power has no room for it. It is a copy of XMIR (2.5/1.0) on VREF with its source and drain on a node KC that is low in reset, rises after the decision and falls with SAE. Its channel charge then goes back to VREF as XMIR draws its own. KC must not rise before the decision is complete: with KC two gate delays after SAE, VREF rose 437 mV during the decision and a 1 was read as 0, and with KC one gate after a NAND of OUTL and OUTR the offset sigma reached 13.8 mV. KC therefore followed that NAND through a slow stage (a 0.42/4.0 pull-down), and TAIL was reset to VDD so that XMIR lost its channel at once at the reset. The figures below come from a scratch bench with 16 amplifiers on VREF through 10 kOhm and 130 fF (SAE high for 10 ns of a 20 ns cycle, 8 reading 1 and 8 reading 0) and one more amplifier of each read on an ideal reference through an ammeter (schematic).
@@ -93,11 +97,11 @@ A compensation device was built and measured, and is not in the design because t
 | tt, -40 C | 15.9 | -0.3 | 4.6 | +9.7 | -0.1 | +17.0 |
 | tt, 105 C | 17.3 | -0.2 | 5.1 | +11.5 | +0.3 | +18.9 |
 
-The full copy brings the next read within 1 mV of its level. With it and its delay stage the macro drew 253.2 uW at tt, against the 250 uW limit and 204.1 uW without them (macro_power, schematic). The copy itself takes about 24 fC a read from VDD, which is about 17 uW over the 16 columns, so most of the difference is in the delay stage, whose slow ramp holds the next inverter half on. A delay stage without that ramp is the next thing to try. A copy cut to 70 % left VREF further from its level at the next read than none at all, because at the reset XMIR returns all of its charge while the copy takes back only 70 % of it. Part compensation is therefore no use. The other way is a VREF source below 10 kOhm: with 130 fF and the 16 input gates (about 0.6 pF), 2 kOhm would settle the kick to well under 1 mV within the 10 ns between SAE and the next read.
+The full copy brings the next read within 1 mV of its level. With it and its delay stage the macro drew 253.2 uW at tt, against the 250 uW limit and 204.1 uW without them (macro_power, schematic). The copy itself takes about 24 fC a read from VDD, which is about 17 uW over the 16 columns, so most of the difference is in the delay stage, whose slow ramp holds the next inverter half on. A delay stage without that ramp is the next thing to try. A copy cut to 70 % left VREF further from its level at the next read than none at all, because at the reset XMIR returns all of its charge while the copy takes back only 70 % of it. Part compensation is therefore no use. The other way is a VREF source below 10 kOhm, which the design now takes (5 kOhm at most), together with the TAIL reset.
 
 ## Read energy
 
-The column draws its read energy mostly from the StrongARM nodes (OUTL, OUTR, DL, DR and the tail, charged back to VDD at every reset) and from the RBL of a column reading 0. Both scale with gate area, so the sizes above are the smallest that keep the offset sigma near 4.5 mV at every corner. The replica now times SAE earlier, which cuts the RBL swing of a column reading 0. The figures below are the supply power of the 16 columns in the whole macro at tt, for alternating reads and writes at 50 MHz, from a deck that gives each block group its own supply (`benches/power_split.py`, schematic). Other blocks changed between the runs, so only the column figure is compared.
+The column draws its read energy mostly from the StrongARM nodes (OUTL, OUTR, DL, DR and the tail, charged back to VDD at every reset) and from the RBL of a column reading 0. Both scale with gate area, so the sizes were kept as small as the offset allows. The replica now times SAE earlier, which cuts the RBL swing of a column reading 0. The figures below are the supply power of the 16 columns in the whole macro at tt, for alternating reads and writes at 50 MHz, from a deck that gives each block group its own supply (`benches/power_split.py`, schematic). Other blocks changed between the runs, so only the column figure is compared.
 
 | Step | Columns (uW) |
 |---|---|
@@ -113,7 +117,7 @@ In a standalone bench of the sense amplifier at tt (RBL at VDD or 0.3 V, VREF at
 
 ## Reference level and read margins
 
-VREF is 0.8 VDD, which leaves a read of 1 about 330 mV above VREF when SAE fires. The replica inverter trips near 0.48 VDD at tt, and its two cells discharge the replica RBL twice as fast as one data cell discharges its RBL, so SAE rises well before a column reading 0 reaches ground. To check a weak data cell against a strong replica cell, read_access prints `read0_weak_factor`: how many times slower than the replica pair a data cell could discharge and still be six offset sigmas (36 mV) below VREF when SAE reaches half swing. A cell 3 sigma weak against a replica 3 sigma strong discharges at most 1.5 times slower (from the spread above at fs), and the factor is at least 2.91 at every corner.
+VREF is 0.8 VDD, which leaves a read of 1 about 330 mV above VREF when SAE fires. The replica inverter trips near 0.48 VDD at tt, and its two cells discharge the replica RBL twice as fast as one data cell discharges its RBL, so SAE rises well before a column reading 0 reaches ground. To check a weak data cell against a strong replica cell, read_access prints `read0_weak_factor`: how many times slower than the replica pair a data cell could discharge and still be 75 mV below VREF when SAE reaches half swing. The 75 mV is six offset sigmas at the specification's 10 mV limit plus the 15 mV that the row `sense_offset_mean` allows the mean offset. The table below is from the landed design with a 36 mV margin. A cell 3 sigma weak against a replica 3 sigma strong discharges at most 1.5 times slower (from the spread above at fs), and the factor is at least 2.91 at every corner.
 
 | Corner and temperature | Access, read 1 (ns) | Access, read 0 (ns) | RWL to SAE (ns) | Read 1 margin (mV) | Read 0 margin (mV) | read0_weak_factor |
 |---|---|---|---|---|---|---|
@@ -128,7 +132,7 @@ VREF is 0.8 VDD, which leaves a read of 1 about 330 mV above VREF when SAE fires
 | slow NMOS, fast PMOS (fs), -40 C | 1.93 | 2.20 | 0.57 | 328 | 1058 | 2.97 |
 | slow NMOS, fast PMOS (fs), 105 C | 2.39 | 2.48 | 0.60 | 331 | 904 | 2.91 |
 
-The margins are taken when SAE reaches half swing (schematic, `benches/read_access.sp`). Most of the read is spent after SAE, because the weak tail integrates for about 0.5 ns at tt and longer at ss. A read of 0 is the slower one because the 16 amplifiers fire together and pull VREF down through their input gates, which starves the VREF side of the pair just when it has to pull OUTR down. VREF then recovers through its 10 kOhm source with a time constant of several ns. The RBL of a column reading 0 still falls most of the way to ground after SAE, because RWL ends only after the SAE latch and the row driver have switched. Ending RWL sooner after SAE would be the next cut in bitline energy.
+The margins are taken when SAE reaches half swing (schematic, `benches/read_access.sp`). Most of the read is spent after SAE, because the weak tail integrates for about 0.5 ns at tt and longer at ss. A read of 0 is the slower one because the 16 amplifiers fire together and pull VREF down through their input gates, which starves the VREF side of the pair just when it has to pull OUTR down. VREF then recovers through its source resistance. The pin table now allows at most 5 kOhm, and every bench drives VREF through that. The RBL of a column reading 0 still falls most of the way to ground after SAE, because RWL ends only after the SAE latch and the row driver have switched. Ending RWL sooner after SAE would be the next cut in bitline energy.
 
 ## Read access testbench
 
@@ -147,3 +151,21 @@ The margins are taken when SAE reaches half swing (schematic, `benches/read_acce
 | Whole array | 44.9 | 82.1 |
 
 The worse state gives 0.32 nA a bit against the 3 nA limit (schematic). Most of the all-0 current is the lvt read access device (MRA) leaking RBL down while the precharge device holds it up.
+
+## Drawn column
+
+`layout/jervale_column.py` places three tiles, drawn with `klayout.db`, one above the other: the sense amplifier (`layout/sense.py`) at the bottom, the precharge and keeper (`layout/precharge.py`) above it, and the stack of the dummy cell and cells 0 to 15 (`layout/jervale_bitcell.py`) on top. RBL, VDD and VSS run on met2 at the same x in every tile, so the tiles join by abutment. WBL and WBLB end at the top of the stack, the wordlines at its left edge, and PCHB, SAE, VREF and Q run on met1 across the periphery. Each tile's port labels are repeated in the top cell. `make layout` writes `build/gds/jervale_column.gds`, which is never committed.
+
+| Item | Size |
+|---|---|
+| Bit cell | 3.60 x 2.89 um, 10.40 um2 |
+| Cell stack, dummy and 16 cells | 3.60 x 49.13 um |
+| Precharge and keeper | 3.60 x 6.30 um |
+| Sense amplifier | 7.20 x 31.93 um |
+| Column | 7.20 x 87.36 um, 629 um2 |
+
+The bit cell sets the pitch of the array at 3.6 um, but the sense amplifier is two pitches wide, because its input pair is drawn as a 2 x 2 common-centroid quad (each device as two 1.25/1.0 fingers, DL-XMIL-TAIL-XMIR-DR over DR-XMIR-TAIL-XMIL-DL) with a shorted dummy at each end of both rows. In the macro, amplifiers of neighbouring columns would therefore sit in two rows. DL and DR, and OUTL and OUTR, run on met2 lines mirrored about the tile's centre line, with no other net between them, and VSS has a second line mirroring its first. The gate levels of the quad put a VSS line between the RBL and VREF stubs, and VREF's met2 line keeps to the side away from RBL (`doc/failures/vref_layout_coupling.md`).
+
+`signoff/jervale_column.toml` checks the drawn column alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, its extraction, and the bench `column_read`, which reads a 1 and a 0 through the column's own precharge and sense amplifier with RWL, PCHB and SAE from sources. In `signoff/jervale.toml` the column has its layout, so every bench that uses it simulates the extracted netlist, and the wire-estimate capacitors have left `cells/jervale_column.spice`.
+
+The extraction (Magic, capacitance only) puts 17.7 fF of wiring on RBL, against the 10 fF that was estimated, and about 5 fF on each of DL, DR, OUTL, OUTR, QI and QIB. The replica column has no layout, so its bitline carries the same 17.7 fF, all taken to ground, and a sense amplifier held in reset as the input load that a data column's RBL sees.
