@@ -1,13 +1,12 @@
 """Draws jervale_bitcell and jervale_cellstack (the dummy cell and cells 0 to 15 of one column)."""
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tech import (BOUNDARY, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP,
+from tech import (BOUNDARY, picture, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP,
                   VIA, Drawing, snap)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -215,27 +214,6 @@ def cellstack(layout, cell):
     return stack
 
 
-def picture(gds, png, size=640):
-    """A small view of the cell with the kit's layer colours."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.load_layout(str(gds))
-    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    shown = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, LVTN}
-    layers = view.begin_layers()
-    while not layers.at_end():
-        properties = layers.current().dup()
-        properties.visible = (properties.source_layer, properties.source_datatype) in shown
-        view.set_layer_properties(layers, properties)
-        layers.next()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(png), size, int(size * HEIGHT / WIDTH))
-
 
 def main():
     GDS.mkdir(parents=True, exist_ok=True)
@@ -252,7 +230,7 @@ def main():
     layout.write(str(GDS / "jervale_cellstack.gds"), options)
 
     if "--picture" in sys.argv:
-        picture(GDS / "jervale_bitcell.gds", ROOT / "doc" / "layout_bitcell.png")
+        picture(GDS / "jervale_bitcell.gds", ROOT / "doc" / "layout_bitcell.png", WIDTH, HEIGHT, 640)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Draws jervale_sense, the StrongARM sense amplifier with its output latch."""
 
-import os
 import re
 import sys
 from collections import defaultdict, namedtuple
@@ -9,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tech import (BOUNDARY, CONTACT, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
+from tech import (BOUNDARY, CONTACT, picture, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
                   MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, TAP, VIA, Drawing, snap, tap)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -425,27 +424,6 @@ def sense(layout):
     return draw_sense(layout)
 
 
-def picture(gds, png, width=7.2, height=30.0, size=300):
-    """A small view of the tile with the kit's layer colours."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.load_layout(str(gds))
-    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    shown = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, LVTN}
-    layers = view.begin_layers()
-    while not layers.at_end():
-        properties = layers.current().dup()
-        properties.visible = (properties.source_layer, properties.source_datatype) in shown
-        view.set_layer_properties(layers, properties)
-        layers.next()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(png), size, int(size * height / width))
-
 
 def main():
     check_sizes()
@@ -456,7 +434,7 @@ def main():
     layout.write(str(GDS / "jervale_sense.gds"))
     print(f"jervale_sense: {WIDTH:g} x {SHAPE['height']:g} um")
     if "--picture" in sys.argv:
-        picture(GDS / "jervale_sense.gds", ROOT / "doc" / "layout_sense.png", WIDTH, SHAPE["height"])
+        picture(GDS / "jervale_sense.gds", ROOT / "doc" / "layout_sense.png", WIDTH, SHAPE["height"], 300)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """SKY130 layers, the design rules our layouts use, and small drawing helpers for klayout.db."""
 
+import os
+
 import klayout.db as db
 
 # layers (GDS number, datatype), from the kit's KLayout DRC deck and Magic's GDS map
@@ -155,3 +157,25 @@ def tap(drawing, x, y, kind):
     drawing.square(TAP, x, y, side)
     drawing.square(NSDM if kind == "ntap" else PSDM, x, y, side + 2 * IMPLANT_ENCLOSURE)
     drawing.diff_contact(x, y, li_along="y")
+
+
+def picture(gds, png, width, height, size):
+    """A small view of a tile with the kit's layer colours, size pixels wide."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    shown = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, LVTN}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+        view.set_layer_properties(layers, properties)
+        layers.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), size, int(size * height / width))
