@@ -34,7 +34,7 @@ Xdetect RBLR SAE_RAW VDD VSS jervale_repinv
 Xload RBLR VDD VSS LOADQ VDD VSS jervale_sense
 
 * wires
-Crblr RBLR VSS 17.7f  $ the drawn column's RBL wiring, all of its coupling taken to ground (signoff extract of jervale_column)
+Crblr RBLR VSS 15.5f  $ the drawn column's RBL wiring, all of its coupling taken to ground (signoff extract of jervale_column)
 Csae_raw SAE_RAW VSS 4f  $ wire estimate: 20 um to the control block at 0.2 fF/um
 Cpchb PCHB VSS 0.8f  $ wire estimate: 4 um across the column at 0.2 fF/um
 Crwld RWLD VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um

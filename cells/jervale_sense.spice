@@ -9,11 +9,11 @@ XMIR DR VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.725 as=0.725 pd=5
 * TAIL is held at VDD while SAE is low. Left floating, it passed the fall of
 * every bitline reading 0 through the pair into VREF, which moved VREF by about
 * 13 mV before SAE.
-XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42  $ pulls TAIL down from VDD, then integrates for about 0.2 ns at tt
+XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak for offset and read energy; 0.84 um cost 6 uW over the extracted columns
 
 * cross-coupled latch, OUTL falls when RBL is above VREF
-XMNL OUTL OUTR DL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 um2 gate, the latch's share of the offset against a shorter integration
-XMNR OUTR OUTL DR VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 um2 gate, the latch's share of the offset against a shorter integration
+XMNL OUTL OUTR DL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for offset
+XMNR OUTR OUTL DR VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for offset
 XMPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ acts only after the NMOS pair has decided
 XMPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ acts only after the NMOS pair has decided
 

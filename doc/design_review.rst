@@ -159,11 +159,11 @@ the model and the self-test logic.
        13.72 ns. The StrongARM's weak tail and the hvt output latch took 2.3 ns
        of the 3.005 ns, and extraction adds capacitance on exactly those nodes.
      - serious
-     - Output latch rebuilt as two NAND2 gates with nominal-threshold devices,
-       a 0.84/0.5 tail and a 2.0/0.5 latch pair. SAE to Q fell to 1.31 ns at
-       ss, -40 C on the schematic but is 2.11 ns on the extracted column. Five
-       designs were tried (``doc/sae_to_q_attempts.md``) and none reached
-       1.0 ns, so the row stays open.
+     - Output latch rebuilt as two NAND2 gates with nominal-threshold devices
+       and a 0.42/0.5 tail. Faster tails and larger latches cost offset or
+       took supply power over 250 uW once the column was extracted. SAE to Q
+       is 2.59 ns at ss, 105 C on the extracted column after six designs
+       (``doc/sae_to_q_attempts.md``), so the row stays open.
      - The row ``sae_to_q`` holds ``read_access.t_sae_to_q_ns``, SAE at half
        swing to the later of the two reads valid, at most 1.0 ns at every
        corner and both temperature ends, on the extracted column.

@@ -19,9 +19,9 @@ SCHEMATIC = ROOT / "cells" / "jervale_sense.spice"
 SIZES = {
     "XMIL": (2.5, 1.0, "nfet_01v8"),
     "XMIR": (2.5, 1.0, "nfet_01v8"),
-    "XMT": (0.84, 0.5, "nfet_01v8"),
-    "XMNL": (2.0, 0.5, "nfet_01v8"),
-    "XMNR": (2.0, 0.5, "nfet_01v8"),
+    "XMT": (0.42, 0.5, "nfet_01v8"),
+    "XMNL": (1.0, 0.5, "nfet_01v8"),
+    "XMNR": (1.0, 0.5, "nfet_01v8"),
     "XMPL": (0.42, 0.25, "pfet_01v8"),
     "XMPR": (0.42, 0.25, "pfet_01v8"),
     "XMR1": (0.42, 0.15, "pfet_01v8"),

@@ -78,8 +78,8 @@ Inputs may change 0.3 ns after CLK rises, as a flip-flop clocked by CLK launches
 |---|---|
 | Bit cell | 3.60 x 2.89 um, 10.40 um2 |
 | Column pitch of the array | 3.60 um (the bit cell's width) |
-| Sense amplifier tile | 7.20 x 31.93 um, two column pitches |
-| Drawn column | 7.20 x 87.36 um, 629 um2 (signoff's `jervale_column.area_um2`) |
+| Sense amplifier tile | 7.20 x 30.51 um, two column pitches |
+| Drawn column | 7.20 x 85.94 um, 618.8 um2 (signoff's `jervale_column.area_um2`) |
 
 `make layout` writes the column's GDS under `build/gds/` from the `klayout.db` scripts in `layout/`. Small pictures of the tiles are `doc/layout_bitcell.png` and `doc/layout_sense.png`, and `doc/column.md` describes the drawing.
 
@@ -90,7 +90,7 @@ Inputs may change 0.3 ns after CLK rises, as a flip-flop clocked by CLK launches
 | Cell | pull-ups pfet_01v8 0.42/0.5, pull-downs 0.42/0.5, write access 0.42/0.25, read stack 0.42/0.15 (W/L in um) |
 | Flavours from the DOE | MNL lvt, MNR nfet_01v8, MAL nfet_01v8, MAR lvt, MRD nfet_01v8, MRA lvt |
 | Reference | VREF = 0.8 VDD from the testbench through 5 kOhm, decoupled by 130 fF of gate oxide in the macro |
-| Sense amplifier | StrongARM, 2.5/1.0 input pair drawn as a common-centroid quad, 0.84/0.5 tail, TAIL reset to VDD, NAND2 output latch |
+| Sense amplifier | StrongARM, 2.5/1.0 input pair drawn as a common-centroid quad, 0.42/0.5 tail, TAIL reset to VDD, NAND2 output latch |
 | Replica | two discharging cells, inverter tripping near 0.48 VDD at tt |
 | Write pulse | self-timed, 2.8 to 4.4 ns over the corners |
 
@@ -122,11 +122,12 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice` is typed out by `cells/gen_macro.py` |
-| `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`; `benches/sizing/` holds the cell sizing runs, and `benches/power_split.py` splits the supply power of the whole macro by block group |
+| `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice` and `jervale_array.spice` are typed out by `cells/gen_macro.py` |
+| `layout/` | `klayout.db` scripts of the drawn column: the bit cell and cell stack, the precharge and keeper, the sense amplifier, and the assembly |
+| `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`, and `vref_recovery.sp` and `macro_standby.sp` by `benches/gen_decks.py`; `benches/sizing/` holds the cell sizing runs, `benches/power_split.py` splits the supply power of the whole macro by block group, and `benches/crossings.py` runs the crossings outside CI |
 | `measure/` | post-processors that turn a bench's waveforms into figures |
 | `doe/` | the threshold-assignment flow and its tests |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the macro and of the drawn column, the locked limits and the open items |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review table; `doc/failures/` holds one note for each design failure |
 

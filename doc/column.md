@@ -38,7 +38,7 @@ With the PDK's mismatch on 30 copies of each (`benches/sizing/read_current_sprea
 
 ## Sense amplifier
 
-The amplifier is a StrongARM latch with a 2.5/1.0 input pair, a 2.0/0.5 latch NMOS pair and 0.42/0.25 latch PMOS devices. One tail (0.84/0.5) turns on with SAE, so the input pair integrates for about 0.2 ns at tt before the latch regenerates. The reset PMOS devices return OUTL, OUTR, DL, DR and TAIL to VDD while SAE is low, which keeps the trip point free of the last read. TAIL is reset as well because, left floating near VDD less a threshold, it passed the fall of every bitline reading 0 through the pair into VREF before SAE (13 mV at tt in `vref_recovery`, schematic). With TAIL held, the same case gives 1.1 mV.
+The amplifier is a StrongARM latch with a 2.5/1.0 input pair, a 1.0/0.5 latch NMOS pair and 0.42/0.25 latch PMOS devices. One tail (0.42/0.5) turns on with SAE, so the input pair integrates for about 0.3 ns at tt before the latch regenerates. The reset PMOS devices return OUTL, OUTR, DL, DR and TAIL to VDD while SAE is low, which keeps the trip point free of the last read. TAIL is reset as well because, left floating near VDD less a threshold, it passed the fall of every bitline reading 0 through the pair into VREF before SAE (13 mV at tt in `vref_recovery`, schematic). With TAIL held, the same case gives 1.1 mV.
 
 Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB = NAND(OUTR, QI). While SAE is low both OUT nodes are high and the pair holds its bit. A read of 1 pulls OUTL down and raises QI, a read of 0 pulls OUTR down and raises QIB, and Q is an inverter on QIB. The devices have a nominal threshold, because hvt PMOS devices in the old set and reset path turned on only late in the fall of OUTR at ss and at fast NMOS, slow PMOS, both at -40 C. Each PMOS that sits off with a low drain in standby is 0.25 or 0.5 um long, because at 0.15 um such devices took the 16 amplifiers to 2.7 uA at ff, 105 C. The NMOS driven by OUTL or OUTR sits at the foot of its stack, so that its gate load is the same whatever bit is stored.
 
@@ -50,7 +50,7 @@ Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB 
 
 ### Timing
 
-The tables in this section and the next were taken before the tail went to 0.84/0.5, the latch NMOS to 2.0/0.5 and TAIL got its reset, and before the column was drawn. The figures of the design as it stands, on the extracted column, are in the README's results table, and the attempts at a faster path are in `doc/sae_to_q_attempts.md`.
+The tables in this section and the next were taken before TAIL got its reset and before the column was drawn. The figures of the design as it stands, on the extracted column, are in the README's results table, and the attempts at a faster path are in `doc/sae_to_q_attempts.md`.
 
 `t_sae_to_q_ns` of read_access is the time from SAE at half swing to the later of QA and QB within 10 % of its rail. The new figures are from `signoff sim` of read_access on the schematic, the old ones from the same bench on the design before this change.
 
@@ -161,11 +161,11 @@ The worse state gives 0.32 nA a bit against the 3 nA limit (schematic). Most of 
 | Bit cell | 3.60 x 2.89 um, 10.40 um2 |
 | Cell stack, dummy and 16 cells | 3.60 x 49.13 um |
 | Precharge and keeper | 3.60 x 6.30 um |
-| Sense amplifier | 7.20 x 31.93 um |
-| Column | 7.20 x 87.36 um, 629 um2 |
+| Sense amplifier | 7.20 x 30.51 um |
+| Column | 7.20 x 85.94 um, 619 um2 |
 
 The bit cell sets the pitch of the array at 3.6 um, but the sense amplifier is two pitches wide, because its input pair is drawn as a 2 x 2 common-centroid quad (each device as two 1.25/1.0 fingers, DL-XMIL-TAIL-XMIR-DR over DR-XMIR-TAIL-XMIL-DL) with a shorted dummy at each end of both rows. In the macro, amplifiers of neighbouring columns would therefore sit in two rows. DL and DR, and OUTL and OUTR, run on met2 lines mirrored about the tile's centre line, with no other net between them, and VSS has a second line mirroring its first. The gate levels of the quad put a VSS line between the RBL and VREF stubs, and VREF's met2 line keeps to the side away from RBL (`doc/failures/vref_layout_coupling.md`).
 
 `signoff/jervale_column.toml` checks the drawn column alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, its extraction, and the bench `column_read`, which reads a 1 and a 0 through the column's own precharge and sense amplifier with RWL, PCHB and SAE from sources. In `signoff/jervale.toml` the column has its layout, so every bench that uses it simulates the extracted netlist, and the wire-estimate capacitors have left `cells/jervale_column.spice`.
 
-The extraction (Magic, capacitance only) puts 17.7 fF of wiring on RBL, against the 10 fF that was estimated, and about 5 fF on each of DL, DR, OUTL, OUTR, QI and QIB. The replica column has no layout, so its bitline carries the same 17.7 fF, all taken to ground, and a sense amplifier held in reset as the input load that a data column's RBL sees.
+The extraction (Magic, capacitance only) puts 15.5 fF of wiring on RBL, against the 10 fF that was estimated, and about 5 fF on each of DL, DR, OUTL, OUTR, QI and QIB. The replica column has no layout, so its bitline carries the same 15.5 fF, all taken to ground, and a sense amplifier held in reset as the input load that a data column's RBL sees.
