@@ -23,22 +23,30 @@ by the crossing's, so hold_snm is judged at the crossing's supply here.
 | write_margin | ff_hot_low | write_margin | 709.4 | mV | at least 150 (3sigma) | pass, schematic |
 | write_margin | sf_cold | write_margin | 686.9 | mV | at least 150 (3sigma) | pass, schematic |
 | write_margin | fs_hot | write_margin | 601.2 | mV | at least 150 (3sigma) | pass, schematic |
-| sense_offset | ss_cold_high | sense_offset | 18.91 | mV | at most 10 (sigma) | fail, schematic |
-| sense_offset | ff_hot_low | sense_offset | 33.34 | mV | at most 10 (sigma) | fail, schematic |
-| sense_offset | sf_cold | sense_offset | 5.924 | mV | at most 10 (sigma) | pass, schematic |
-| sense_offset | fs_hot | sense_offset | 55.72 | mV | at most 10 (sigma) | fail, schematic |
-| read_access | ss_cold_high | access_time | 1.156 | ns | at most 5 | pass, schematic |
-| read_access | ss_cold_high | access_time_stretch | 1.156 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | ss_cold_high | read0_weak_cell | 3.521 | x | at least 1.7 | pass, schematic |
-| read_access | ff_hot_low | access_time | 1.36 | ns | at most 5 | pass, schematic |
-| read_access | ff_hot_low | access_time_stretch | 1.36 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | ff_hot_low | read0_weak_cell | 3.773 | x | at least 1.7 | pass, schematic |
-| read_access | sf_cold | access_time | 1.443 | ns | at most 5 | pass, schematic |
-| read_access | sf_cold | access_time_stretch | 1.443 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | sf_cold | read0_weak_cell | 3.807 | x | at least 1.7 | pass, schematic |
-| read_access | fs_hot | access_time | 1.698 | ns | at most 5 | pass, schematic |
-| read_access | fs_hot | access_time_stretch | 1.698 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | fs_hot | read0_weak_cell | 3.029 | x | at least 1.7 | pass, schematic |
+| sense_offset | ss_cold_high | sense_offset | 5.47 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | ss_cold_high | sense_offset_mean | -24.62 | mV | at least -15, at most 15 (mean) | fail, configured |
+| sense_offset | ff_hot_low | sense_offset | 6.194 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | ff_hot_low | sense_offset_mean | -24.73 | mV | at least -15, at most 15 (mean) | fail, configured |
+| sense_offset | sf_cold | sense_offset | 5.248 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | sf_cold | sense_offset_mean | -22.75 | mV | at least -15, at most 15 (mean) | fail, configured |
+| sense_offset | fs_hot | sense_offset | 5.348 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | fs_hot | sense_offset_mean | -20.88 | mV | at least -15, at most 15 (mean) | fail, configured |
+| read_access | ss_cold_high | access_time | 1.87 | ns | at most 5 | pass, schematic |
+| read_access | ss_cold_high | access_time_stretch | 1.87 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | ss_cold_high | read0_weak_cell | 3.12 | x | at least 1.7 | pass, schematic |
+| read_access | ss_cold_high | sae_to_q | 1.354 | ns | at most 1 | fail, schematic |
+| read_access | ff_hot_low | access_time | 2.393 | ns | at most 5 | pass, schematic |
+| read_access | ff_hot_low | access_time_stretch | 2.393 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | ff_hot_low | read0_weak_cell | 3.246 | x | at least 1.7 | pass, schematic |
+| read_access | ff_hot_low | sae_to_q | 1.835 | ns | at most 1 | fail, schematic |
+| read_access | sf_cold | access_time | 2.525 | ns | at most 5 | pass, schematic |
+| read_access | sf_cold | access_time_stretch | 2.525 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | sf_cold | read0_weak_cell | 3.282 | x | at least 1.7 | pass, schematic |
+| read_access | sf_cold | sae_to_q | 1.907 | ns | at most 1 | fail, schematic |
+| read_access | fs_hot | access_time | 2.957 | ns | at most 5 | pass, schematic |
+| read_access | fs_hot | access_time_stretch | 2.957 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | fs_hot | read0_weak_cell | 2.688 | x | at least 1.7 | pass, schematic |
+| read_access | fs_hot | sae_to_q | 2.256 | ns | at most 1 | fail, schematic |
 | ctrl_timing | ss_cold_high | wordlines_low_first | 7.108 | ns | at least 0 | pass, schematic |
 | ctrl_timing | ss_cold_high | sae_once | 1 | edges | at least 1, at most 1 | pass, schematic |
 | ctrl_timing | ss_cold_high | write_pulse | 2.78 | ns | at most 5 | pass, schematic |
@@ -57,17 +65,17 @@ by the crossing's, so hold_snm is judged at the crossing's supply here.
 | ctrl_timing | fs_hot | ctrl_writes_land | 4 | cells | at least 4 | pass, schematic |
 | keeper_contention | ss_cold_high | keeper_loses | 20.17 | x | at least 5 | pass, schematic |
 | keeper_contention | ss_cold_high | keeper_loses_3sigma | 19.24 | x | at least 2 (3sigma) | pass, schematic |
-| keeper_contention | ss_cold_high | keeper_holds | 360 | mV | at least 0 | pass, schematic |
+| keeper_contention | ss_cold_high | keeper_holds | 321 | mV | at least 0 | pass, schematic |
 | keeper_contention | ff_hot_low | keeper_loses | 33.42 | x | at least 5 | pass, schematic |
 | keeper_contention | ff_hot_low | keeper_loses_3sigma | 31.69 | x | at least 2 (3sigma) | pass, schematic |
-| keeper_contention | ff_hot_low | keeper_holds | 287.7 | mV | at least 0 | pass, schematic |
+| keeper_contention | ff_hot_low | keeper_holds | 248.7 | mV | at least 0 | pass, schematic |
 | keeper_contention | sf_cold | keeper_loses | 46.18 | x | at least 5 | pass, schematic |
 | keeper_contention | sf_cold | keeper_loses_3sigma | 43.77 | x | at least 2 (3sigma) | pass, schematic |
-| keeper_contention | sf_cold | keeper_holds | 288 | mV | at least 0 | pass, schematic |
+| keeper_contention | sf_cold | keeper_holds | 249 | mV | at least 0 | pass, schematic |
 | keeper_contention | fs_hot | keeper_loses | 21.64 | x | at least 5 | pass, schematic |
 | keeper_contention | fs_hot | keeper_loses_3sigma | 20.08 | x | at least 2 (3sigma) | pass, schematic |
-| keeper_contention | fs_hot | keeper_holds | 288 | mV | at least 0 | pass, schematic |
+| keeper_contention | fs_hot | keeper_holds | 249 | mV | at least 0 | pass, schematic |
 
-3 of 52 rows missed their limit or gave no figure.
+8 of 60 rows missed their limit or gave no figure.
 
-Run: `python3 benches/crossings.py -j 2` with build/scratch/benches.toml, on the work tree on commit c95dfa7, with uncommitted changes, 2026-12-25, 14 minutes, schematic netlists, 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 6d60644a2369aba1c04f68733709937c.
+Run: `python3 benches/crossings.py -j 3` with signoff/jervale.toml, on the work tree on commit 5b1269a, with uncommitted changes, 2026-12-25, 11 minutes, schematic netlists, 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 fc094928401081fc68955fc9522e324b.
