@@ -186,6 +186,8 @@ def write_doc(path, entries, args, started, minutes, tree, sense):
         "once at each of them, with mismatch samples where matching matters, and every figure is compared with",
         "the limit of its row in the sign-off configuration. A row's own temperature and supply are replaced",
         "by the crossing's, so hold_snm is judged at the crossing's supply here.",
+        "In the result, 'configured' means every block of the bench was the netlist that signoff was",
+        "given (the drawn column's extraction), and 'schematic' that at least one block was a schematic.",
         "",
         "| Crossing | Process, temperature and supply |",
         "|---|---|",
@@ -202,7 +204,8 @@ def write_doc(path, entries, args, started, minutes, tree, sense):
               if failures else f"Every one of the {len(entries)} rows met its limit.", ""]
     lines += [
         f"Run: `python3 benches/crossings.py -j {args.j}` with {Path(args.config).as_posix()}, on {tree},"
-        f" {started:%Y-%m-%d}, {minutes:.0f} minutes, schematic netlists, {args.samples} samples"
+        f" {started:%Y-%m-%d}, {minutes:.0f} minutes, the netlists that the configuration names (each row says which),"
+        f" {args.samples} samples"
         f" for the benches with mismatch, cells/jervale_sense.spice md5 {sense}.",
         "",
     ]

@@ -5,6 +5,8 @@ ranges also allow the crossings below, which no CI corner reaches. Each block's 
 once at each of them, with mismatch samples where matching matters, and every figure is compared with
 the limit of its row in the sign-off configuration. A row's own temperature and supply are replaced
 by the crossing's, so hold_snm is judged at the crossing's supply here.
+In the result, 'configured' means every block of the bench was the netlist that signoff was
+given (the drawn column's extraction), and 'schematic' that at least one block was a schematic.
 
 | Crossing | Process, temperature and supply |
 |---|---|
@@ -78,4 +80,4 @@ by the crossing's, so hold_snm is judged at the crossing's supply here.
 
 8 of 60 rows missed their limit or gave no figure.
 
-Run: `python3 benches/crossings.py -j 3` with signoff/jervale.toml, on the work tree on commit 5b1269a, with uncommitted changes, 2026-12-25, 11 minutes, schematic netlists, 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 fc094928401081fc68955fc9522e324b.
+Run: `python3 benches/crossings.py -j 3` with signoff/jervale.toml, on the work tree on commit 5b1269a, with the sense amplifier and replica of commit dbe0a4d not yet committed, 2026-12-25, 11 minutes, the netlists that the configuration names (each row says which), 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 fc094928401081fc68955fc9522e324b.
