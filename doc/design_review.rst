@@ -66,9 +66,10 @@ the model and the self-test logic.
        fast PMOS cold, and by 2x at 3 sigma each way, and holds at ff hot and
        fast NMOS, slow PMOS hot.
      - ``read_access`` at every corner, the fs corner at -40 C included. The
-       keeper's contention and hold at every corner and its 3-sigma case come
-       from the sizing runs in ``benches/sizing/`` (``doc/column.md``), which
-       CI does not run. A sign-off row for them is pending.
+       rows ``keeper_loses`` (every sample at least 5x), ``keeper_loses_3sigma``
+       (mean minus three sigma of the per-sample ratio at least 2x) and
+       ``keeper_holds`` hold ``keeper_contention`` with 30 mismatch samples at
+       every corner.
    * - 5
      - All mismatch samples of a DOE trial ran in one ngspice process, where the
        kit's mismatch is drawn once when the netlist is read, so every sigma was
@@ -142,7 +143,10 @@ the model and the self-test logic.
      - After extraction the replica bitline gets the extracted column's wire
        and junction capacitance and a dummy sense input load, and
        ``read_access`` and ``macro_rw`` run again with it.
-     - Pending: the column is not drawn yet.
+     - The replica's bitline carries the extracted column's 15.5 fF of RBL
+       wiring and a sense amplifier held in reset. ``read_access``,
+       ``macro_rw`` and ``vref_recovery`` run with it and with the extracted
+       column.
    * - 13
      - Alternating reads and writes at 50 MHz, tt: the first whole macro drew
        342 uW against the 250 uW limit, mostly in a sense amplifier sized for
