@@ -9,7 +9,8 @@ Vref vref_src 0 {vref_ratio*vdd}
 Rvref vref_src VREF {vref_source_ohms}
 Cvref VREF 0 130f
 
-* one read of row 15: precharge ends at 1 ns, RWL15 rises at 1.2 ns, SAE 1.5 ns later
+* one read of row 15: precharge ends at 1 ns, RWL15 rises at 1.2 ns, SAE 1.5 ns later,
+* and Q is taken at 9.9 ns, inside the 10 ns high phase of the 50 MHz clock
 * SAE comes late from a source here, because the replica that times it in the
 * macro is not part of this block.
 Vpchb pchb_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -40,11 +41,11 @@ CqB QB 0 10f
 
 .control
 save v(VDD) v(QA) v(QB) v(RBLA) v(RBLB) v(VREF) v(SAE)
-tran 10p 5n
+tran 10p 10n
 let vdd_level = v(VDD)[0]
 let half = 0.5*vdd_level
-meas tran qa_end find v(QA) at=4.9n
-meas tran qb_end find v(QB) at=4.9n
+meas tran qa_end find v(QA) at=9.9n
+meas tran qb_end find v(QB) at=9.9n
 meas tran rbla_sae find v(RBLA) when v(SAE)=$&half rise=1
 meas tran rblb_sae find v(RBLB) when v(SAE)=$&half rise=1
 meas tran vref_sae find v(VREF) when v(SAE)=$&half rise=1
