@@ -26,21 +26,21 @@ The cell's separate read port (MRD under MRA) never disturbs the stored value, s
 
 ## Results
 
-The column (16 cells, the dummy cell, precharge and keeper, and the sense amplifier) is drawn, and every bench that uses it simulates its extracted netlist (Magic, capacitance only). The other blocks (control, decoder, wordline and write drivers, replica) are schematics with estimated wire loads and junction areas. signoff labels a figure "on the schematic" whenever any block of its bench is a schematic, so rows that read the column through the control block carry that label although their column is the extracted one. Rows of the bit cell alone (hold SNM, write margin) and of the keeper are schematic. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
+The column (16 cells, the dummy cell, precharge and keeper, and the sense amplifier) is drawn, and every bench that uses it simulates its extracted netlist (Magic, capacitance only). The other blocks (control, decoder, wordline and write drivers, replica) are schematics with estimated wire loads and junction areas. signoff labels a figure "on the schematic" whenever any block of its bench is a schematic, so rows that read the column through the control block carry that label although their column is the extracted one. The two sense-offset rows, marked without it, ran the extracted column alone. Rows of the bit cell alone (hold SNM, write margin) and of the keeper are schematic. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
 
 <!-- results begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back by the whole macro, 512 bit reads | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and inverse written and read back by the whole macro, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.005 | ns | ss temp=-40 | 1.079 | 3.005 | met on the schematic |
-| Read access time, stretch goal | at most 3.5 | 3.005 | ns | ss temp=-40 | 1.079 | 3.005 | met on the schematic (stretch) |
+| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.404 | ns | ss temp=105 | 1.377 | 3.404 | met on the schematic |
+| Read access time, stretch goal | at most 3.5 | 3.404 | ns | ss temp=105 | 1.377 | 3.404 | met on the schematic (stretch) |
 | Hold static noise margin at 1.62 V, mean minus three sigma, schematic cell | at least 200 | 466.81 | mV | sf temp=-40 vdd=1.62, 3sigma of 30 samples | 466.81 | 634.5 | met on the schematic |
 | Write margin, write-bitline voltage that flips the cell, mean minus three sigma, schematic cell | at least 150 | 560.48 | mV | fs temp=-40 vdd=1.62, 3sigma of 30 samples | 560.48 | 1264.4 | met on the schematic |
-| Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 4.4653 | mV | ff, sigma of 30 samples | 4.1446 | 4.4653 | met on the schematic |
-| Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.32053 | nA | ff | 0.32053 | 0.32053 | met on the schematic |
-| Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.32053 | nA | ff | 0.32053 | 0.32053 | met on the schematic (stretch) |
-| Supply power, alternating reads and writes at 50 MHz | at most 250 | 212.68 | uW | tt | 212.68 | 212.68 | met on the schematic |
+| Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 6.8447 | mV | ff, sigma of 30 samples | 4.8241 | 6.8447 | met |
+| Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.48878 | nA | ff | 0.48878 | 0.48878 | met on the schematic |
+| Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.48878 | nA | ff | 0.48878 | 0.48878 | met on the schematic (stretch) |
+| Supply power, alternating reads and writes at 50 MHz | at most 250 | 245.77 | uW | tt | 245.77 | 245.77 | met on the schematic |
 | Model access time against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
 | March C- controller, self-checking testbench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Reset test in Icarus, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
@@ -51,9 +51,17 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 | SAE rises exactly once in a read cycle | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | Self-timed write wordline pulse at half swing, inside the high phase | at most 5 | 4.41 | ns | sf | 2.759 | 4.41 | met on the schematic |
 | The four cells written through the control block and drivers hold their data | at least 4 | 4 | cells | tt | 4 | 4 | met on the schematic |
-| How many times slower than the replica a data cell may discharge and still lie six offset sigmas below VREF at SAE | at least 1.7 | 2.907 | x | fs temp=105 | 2.907 | 3.611 | met on the schematic |
+| How many times slower than the replica a data cell may discharge and still lie 75 mV (six sigmas at the 10 mV limit and 15 mV of mean offset) below VREF at SAE | at least 1.7 | 2.688 | x | fs temp=105 | 2.688 | 3.323 | met on the schematic |
+| SAE at half swing to the later of a read of 1 and a read of 0 valid at Q | at most 1 | 2.585 | ns | ss temp=105 | 1.006 | 2.585 | missed on the schematic |
+| Sense-amplifier input offset, mean of 30 samples, on the column's own RBL | at least -15, at most 15 | -28.679 | mV | ff, mean of 30 samples | -28.679 | -22.32 | missed |
+| VREF away from its settled level as the second of two reads 20 ns apart fires SAE, worse of an all-0 and an all-1 first word | at most 2 | 4.679 | mV | ff | 3.622 | 4.679 | missed on the schematic |
+| Both words of each back-to-back pair read right, 64 bit reads | at least 64 | 64 | bits | tt | 64 | 64 | met on the schematic |
+| Standby current of the whole macro per bit, clock stopped, checkerboard stored | at most 3 | 0.33111 | nA | ff | 0.33111 | 0.33111 | met on the schematic |
+| One selected cell's read current over the keeper's, RBL at VREF, every sample | at least 5 | 22.358 | x | fs sample 22 | 22.358 | 46.896 | met on the schematic |
+| One selected cell's read current over the keeper's, RBL at VREF, mean minus three sigma | at least 2 | 20.657 | x | fs, 3sigma of 30 samples | 20.657 | 48.838 | met on the schematic |
+| RBL held by the keeper against 17 cells storing 0, precharge off, above VREF plus the 75 mV sense margin, every sample | at least 0 | 248.16 | mV | sf sample 10 | 248.16 | 320.8 | met on the schematic |
 
-Run: whole CI (.ci/run) on a clean clone of commit 8669b47, 2026-12-25, 8 cores, 26.7 minutes, SIGNOFF OPEN.
+Run: whole CI (.ci/run) on a clean clone of commit dd041bd with an empty HOME, 2026-12-25, 8 cores, 26.0 minutes, SIGNOFF PASS for signoff/jervale_column.toml and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
 The drawn column passes its own configuration, `signoff/jervale_column.toml`: zero DRC errors in KLayout and Magic, an LVS match, and a read of a 1 and a 0 through its own precharge and sense amplifier at every corner. The timed model, the self-test controller and its flow are not built yet, and `signoff/pending` lists them with every other open item, among them the rows `sae_to_q` and `vref_recovery`, which the design misses after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. The run therefore ends SIGNOFF OPEN and nothing is signed off yet.
@@ -133,22 +141,25 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI runs on 8 cores and aims at 30 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 11.2 minutes at ss (10.5 to 11.4 over the five corners, run side by side), and the planted fault reruns it once at tt. The table gives each bench's runs and their minutes, from the start and end of each run's log. Each run is one single-threaded ngspice process, so these are minutes of one core as long as signoff ran no more runs than cores. The last two lines are the wall clock of the two checks that simulate. The whole of `.ci/run` took 26.7 minutes.
+CI runs on 8 cores and aims at 30 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 11.1 minutes at ss (9.8 to 11.1 over the five corners, run side by side, with the extracted columns), and the planted decoder fault reruns it once at tt, which is most of the faults check's 9.7 minutes. The table gives each bench's runs and their minutes, from the start and end of each run's log. Each run is one single-threaded ngspice process, so these are minutes of one core as long as signoff ran no more runs than cores. The last two lines are the wall clock of the two checks that simulate. The fault reruns and `signoff/jervale_column.toml` (about one minute, with its LVS fault) are not in the table, so all runs together come to about 124 run minutes. The whole of `.ci/run` took 26.0 minutes.
 
 <!-- budget begin -->
 | Bench | Runs | Run minutes |
 |---|---|---|
-| macro_rw | 5 | 54.4 |
-| read_access | 10 | 16.0 |
-| ctrl_timing | 5 | 9.4 |
-| array_leakage | 1 | 6.0 |
-| write_margin | 600 | 4.9 |
-| sense_offset | 150 | 3.9 |
-| macro_power | 1 | 2.3 |
-| hold_snm | 300 | 2.1 |
-| all benches | 1072 | 98.9 |
-| check spec, wall clock | | 16.6 |
-| check faults, wall clock | | 8.8 |
+| macro_rw | 5 | 53.0 |
+| read_access | 10 | 15.2 |
+| sense_offset | 150 | 12.3 |
+| vref_recovery | 5 | 11.4 |
+| ctrl_timing | 5 | 8.6 |
+| write_margin | 600 | 3.5 |
+| macro_power | 1 | 2.9 |
+| keeper_contention | 150 | 2.4 |
+| hold_snm | 300 | 1.5 |
+| array_leakage | 1 | 0.9 |
+| macro_standby | 1 | 0.9 |
+| all benches | 1228 | 112.6 |
+| check spec, wall clock | | 15.2 |
+| check faults, wall clock | | 9.7 |
 
-Run: whole CI (.ci/run) on a clean clone of commit 8669b47, 2026-12-25, 8 cores, 26.7 minutes, SIGNOFF OPEN.
+Run: whole CI (.ci/run) on a clean clone of commit dd041bd with an empty HOME, 2026-12-25, 8 cores, 26.0 minutes, SIGNOFF PASS for signoff/jervale_column.toml and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- budget end -->
