@@ -168,4 +168,4 @@ The bit cell sets the pitch of the array at 3.6 um, but the sense amplifier is t
 
 `signoff/jervale_column.toml` checks the drawn column alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, its extraction, and the bench `column_read`, which reads a 1 and a 0 through the column's own precharge and sense amplifier with RWL, PCHB and SAE from sources. In `signoff/jervale.toml` the column has its layout, so every bench that uses it simulates the extracted netlist, and the wire-estimate capacitors have left `cells/jervale_column.spice`.
 
-The extraction (Magic, capacitance only) puts 15.5 fF of wiring on RBL, against the 10 fF that was estimated, and about 5 fF on each of DL, DR, OUTL, OUTR, QI and QIB. The replica column has no layout, so its bitline carries the same 15.5 fF, all taken to ground, and a sense amplifier held in reset as the input load that a data column's RBL sees.
+The extraction (`signoff extract` of the column at commit dd041bd, Magic, capacitance only) puts 15.5 fF of wiring on RBL, against the 10 fF that was estimated, and about 5 fF on each of DL, DR, OUTL, OUTR, QI and QIB. The replica column has no layout, so its bitline carries the same 15.5 fF, all taken to ground, and a sense amplifier held in reset as the input load that a data column's RBL sees.
