@@ -54,14 +54,14 @@ def macro_instance(array_supply="VDD"):
     ] + [f"Cq{b} Q{b} 0 10f" for b in range(BITS)]
 
 
-def cell_states(prefix, word_of_row):
-    """.ic continuation lines for every cell under prefix, row r storing word_of_row(r)."""
+def cell_states(word_of_row):
+    """.ic continuation lines for every cell of the macro, row r storing word_of_row(r)."""
     lines = []
     for row in range(WORDS):
         word = word_of_row(row)
         parts = []
         for bit in range(BITS):
-            cell = f"{prefix}xcol{bit}.xcell{row}"
+            cell = f"xcol{bit}.xcell{row}"
             if (word >> bit) & 1:
                 parts.append(f"v({cell}.q)={{vdd}} v({cell}.qb)=0")
             else:
@@ -70,8 +70,8 @@ def cell_states(prefix, word_of_row):
     return lines
 
 
-def output_latches(prefix):
-    parts = [f"v({prefix}xcol{bit}.xsense.qi)=0 v({prefix}xcol{bit}.xsense.qib)={{vdd}}" for bit in range(BITS)]
+def output_latches():
+    parts = [f"v(xcol{bit}.xsense.qi)=0 v(xcol{bit}.xsense.qib)={{vdd}}" for bit in range(BITS)]
     return ["+ " + " ".join(parts[k:k + 4]) for k in range(0, BITS, 4)]
 
 
@@ -130,8 +130,7 @@ def vref_recovery():
     lines += [""] + macro_instance()
 
     lines += ["", "* stored words, the far row's columns over the opposite value as in read_access"]
-    lines += [".ic"] + cell_states("", vref.stored_word)
-    lines += output_latches("")
+    lines += [".ic"] + cell_states(vref.stored_word) + output_latches()
 
     saved = " ".join(["v(vdd)", "v(vref)", "v(sae)"] + [f"v(q{b})" for b in range(BITS)])
     lines += [
@@ -180,22 +179,22 @@ def macro_standby():
     ]
     lines += [""] + macro_instance("VDD_ARRAY")
     lines += ["", "* checkerboard"]
-    lines += [".ic"] + cell_states("", checkerboard) + output_latches("")
+    lines += [".ic"] + cell_states(checkerboard) + output_latches()
     lines += [
         "",
     ] + SOLVER + [
         ".control",
         "save i(vdd) i(vdd_array) i(vref)",
         "tran 1n 200n",
-        "meas tran macro_avg avg i(vdd) from=150n to=200n",
+        "meas tran periphery_avg avg i(vdd) from=150n to=200n",
         "meas tran array_avg avg i(vdd_array) from=150n to=200n",
         "meas tran vref_avg avg i(vref) from=150n to=200n",
         "let standby_array_na = -1e9*array_avg",
-        "let standby_total_na = -1e9*macro_avg + standby_array_na",
-        "let standby_periphery_na = standby_total_na - standby_array_na",
+        "let standby_periphery_na = -1e9*periphery_avg",
+        "let standby_total_na = standby_periphery_na + standby_array_na",
         "let standby_vref_na = -1e9*vref_avg",
         f"let standby_na_per_bit = standby_total_na/{WORDS * BITS}",
-        "if standby_total_na <= 0",
+        "if standby_total_na le 0",
         "  echo \"macro_standby: the macro draws no supply current\"",
         "  quit 1",
         "end",
