@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tech import BOUNDARY, LI, MET1, MET2, NWELL, POLY, PSDM, Drawing, mosfet, tap
+import jervale_bitcell as bitcell  # noqa: E402
+from tech import BOUNDARY, LI, MET1, MET2, NWELL, POLY, PSDM, Drawing, mosfet, snap, tap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -15,8 +16,8 @@ GDS = ROOT / "build" / "gds"
 WIDTH = 3.6
 HEIGHT = 6.3
 
-# vertical met2, as in the cell stack
-RBL_X, VDD_X, VSS_X = 0.95, 1.80, 2.42
+# vertical met2, where the cell stack has them
+RBL_X, VDD_X, VSS_X = (snap(x + bitcell.HALF_WIDTH) for x in (bitcell.RBL_X, bitcell.VDD_X, bitcell.VSS_X))
 MET2_HALF = 0.07
 
 # horizontal met1, the precharge enable across the row of columns

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import precharge  # noqa: E402
 from tech import (BOUNDARY, CONTACT, picture, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
                   MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, TAP, VIA, Drawing, snap, tap)
 
@@ -69,7 +70,7 @@ DUMMY = (1.25, 1.0, "nfet_01v8")
 
 # met2 trunks: fixed by the tile above, and mirrored pairs about the centre line, which keep the
 # two halves of the amplifier alike
-FIXED = {"RBL": 0.95, "VDD": 1.80, "VSS": 2.42}
+FIXED = {"RBL": precharge.RBL_X, "VDD": precharge.VDD_X, "VSS": precharge.VSS_X}
 MIRRORED = {"DL": 3.3, "OUTL": 2.9, "QI": 1.2}
 PARTNER = {"DL": "DR", "OUTL": "OUTR", "QI": "QIB"}
 for left, right in list(PARTNER.items()):
