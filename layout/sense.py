@@ -376,6 +376,14 @@ def draw_sense(layout, name="jervale_sense"):
         x = min(choices, key=cost)
         trunks[net] = [(x, low, high)] + ([(snap(WIDTH - x), low, high)] if net in TWIN else [])
 
+    # DL ballast. The drawn tile left the VREF side slower and the mean offset near -25 mV, so DL
+    # gets about 2 fF more met2: its line runs down to the output stage, and a second line takes
+    # OUTL's place above OUTL's end. That brings the mean within a few millivolts at every corner.
+    low = snap(max(t[2] for t in trunks["OUTL"]) + 0.46)
+    trunks["DL"].append((MIRRORED["OUTL"], low, trunks["DL"][0][2]))
+    x, _, top = trunks["DL"][0]
+    trunks["DL"][0] = (x, snap(max(t[2] for t in trunks["Q"]) + 0.5), top)
+
     # met1 stubs with their mcon and via, met2 trunks
     for net, level_y, xs in stubs:
         lines = [t[0] for t in trunks.get(net, []) if t[1] - 1e-6 <= level_y <= t[2] + 1e-6]
