@@ -15,5 +15,8 @@ The row `vref_recovery` (at most 2 mV) is still missed. Every figure below is `v
 | Re-routed tile as above, 5 kOhm | | 3.6 to 4.7 mV |
 | Re-routed tile, 2 kOhm | | 3.6 mV at ff |
 | Re-routed tile, 1 kOhm | | 2.0 mV at ff |
+| DL ballast in the sense tile, 5 kOhm, VREF decoupling raised from 4 to 12 gate capacitors (about 400 fF) | | 9.7 mV at ff, VREF now high |
 
 What is left is the 0.15 fF that RBL still couples to VREF in each drawn amplifier, near the input quad, times the eight or more bitlines that fall before SAE. A lower source impedance helps little, because the disturbance arrives within a nanosecond of SAE. Reaching 2 mV with a source a user can build needs the RBL and VREF gate stubs of the quad shielded from each other down to a few hundredths of a femtofarad, which the tile's row-based drawing does not give yet.
+
+The last attempt shows that decoupling alone does not serve. With about 400 fF the error changed sign and grew to 9.7 mV (VREF 17 mV high at the second CLK edge), so a slow part of the disturbance outlasts the 20 ns cycle once the node is heavier, and it outweighs the smaller in-read coupling. The macro keeps its four capacitors.
