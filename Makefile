@@ -67,3 +67,29 @@ doe:
 
 clean:
 	rm -rf build
+
+.PHONY: datasheet factorial
+
+# datasheet figures outside CI: characterisation runs, their record in doc/characterisation.md, and the plots
+datasheet: build layout
+	$(PYTHON) characterise/setup_hold.py -j 3
+	$(PYTHON) characterise/run.py -j 3
+	$(SIGNOFF) sim characterise/jervale_characterise.toml sense_offset --corner ff --samples 30 -j 3 --out build/characterise/sense_offset
+	$(PYTHON) characterise/record.py
+	$(PYTHON) doc/plots.py charts
+	$(LAYOUT_PYTHON) doc/plots.py layout
+
+# all 64 threshold assignments at typical against the L8 prediction, outside CI; writes a section of doc/threshold_assignment.md
+factorial:
+	$(PYTHON) -m doe factorial --workers 3
+
+.PHONY: bist flow
+
+# self-test controller against the model, and its reset test
+bist:
+	$(PYTHON) bist/run.py bench
+	$(PYTHON) bist/run.py reset
+
+# the controller through the stock OpenROAD flow, work folder under build/bist
+flow:
+	$(PYTHON) bist/run.py flow

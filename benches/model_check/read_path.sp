@@ -1,0 +1,121 @@
+* wordline, replica and sense path of one read of row 15, the selected cell replaced by its model
+
+* supply and reference
+Vdd VDD 0 {vdd}
+.param vref_ratio=0.8
+Vref vref_src 0 {vref_ratio*vdd}
+Rvref vref_src VREF 5k  $ the pin table's largest VREF source impedance
+Cvref VREF 0 130f
+
+* one read of word 15, CLK rising at 10 ns
+Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Rclk clk_src CLK 1k
+Rwe WE 0 1k
+Ra0 A0 VDD 1k
+Ra1 A1 VDD 1k
+Ra2 A2 VDD 1k
+Ra3 A3 VDD 1k
+Rd0 D0 0 1k
+Rd1 D1 0 1k
+Rd2 D2 0 1k
+Rd3 D3 0 1k
+Rd4 D4 0 1k
+Rd5 D5 0 1k
+Rd6 D6 0 1k
+Rd7 D7 0 1k
+Rd8 D8 0 1k
+Rd9 D9 0 1k
+Rd10 D10 0 1k
+Rd11 D11 0 1k
+Rd12 D12 0 1k
+Rd13 D13 0 1k
+Rd14 D14 0 1k
+Rd15 D15 0 1k
+
+Xctrl CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE_RAW WLOFF
++ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
+Xwlend WWLEN RWLEN WLOFF VDD 0 jervale_dummywl
+
+* row 15 driver with its select settled, as the decoder leaves it in precharge
+Rsel SEL15 VDD 1k
+Xrow15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD 0 jervale_wldrv
+
+* row 15 across all 16 columns, gates and wire
+Xload0 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload1 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload2 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload3 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload4 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload5 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload6 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload7 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload8 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload9 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload10 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload11 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload12 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload13 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload14 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Xload15 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
+Rrbl_load rbl_load VDD 1k
+Crwl_run RWL15 0 12.8f  $ wire estimate: 16 cells of 4 um at 0.2 fF/um
+Cwwl_run WWL15 0 12.8f  $ wire estimate: 16 cells of 4 um at 0.2 fF/um
+
+Rrow_off ROWOFF 0 1k
+
+Xrep ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF RWL15
++ RWLD PCHB SAE_RAW VDD 0 jervale_replica
+
+* two columns with every row off, column 1 reading 1 and column 0 reading 0
+* The selected cell of column 0 is the model's: a sink of the cell's read current
+* from RWL15 at half swing, against the column's own capacitance and keeper.
+Rwbl WBL VDD 1k
+Rwblb WBLB VDD 1k
+Xcol1 ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF
++ ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF
++ WBL WBLB RBL1 PCHB SAE VREF Q1 VDD 0 jervale_column
+Xcol0 ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF
++ ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF
++ WBL WBLB RBL0 PCHB SAE VREF Q0 VDD 0 jervale_column
+Bcell RBL0 0 i = {i_cell} * 0.5 * (1 + tanh((v(RWL15) - vdd / 2) / 0.02)) * min(1, max(v(RBL0), 0) / 0.2)
+Cq1 Q1 0 10f
+Cq0 Q0 0 10f
+
+* 14 more sense amplifiers on SAE
+Xsa_load0 VDD VREF SAE q_load0 VDD 0 jervale_sense
+Xsa_load1 VDD VREF SAE q_load1 VDD 0 jervale_sense
+Xsa_load2 VDD VREF SAE q_load2 VDD 0 jervale_sense
+Xsa_load3 VDD VREF SAE q_load3 VDD 0 jervale_sense
+Xsa_load4 VDD VREF SAE q_load4 VDD 0 jervale_sense
+Xsa_load5 VDD VREF SAE q_load5 VDD 0 jervale_sense
+Xsa_load6 VDD VREF SAE q_load6 VDD 0 jervale_sense
+Xsa_load7 VDD VREF SAE q_load7 VDD 0 jervale_sense
+Xsa_load8 VDD VREF SAE q_load8 VDD 0 jervale_sense
+Xsa_load9 VDD VREF SAE q_load9 VDD 0 jervale_sense
+Xsa_load10 VDD VREF SAE q_load10 VDD 0 jervale_sense
+Xsa_load11 VDD VREF SAE q_load11 VDD 0 jervale_sense
+Xsa_load12 VDD VREF SAE q_load12 VDD 0 jervale_sense
+Xsa_load13 VDD VREF SAE q_load13 VDD 0 jervale_sense
+
+* cells storing 1, and the last read opposite
+.ic v(xcol1.xsense.qi)=0 v(xcol1.xsense.qib)={vdd} v(xcol0.xsense.qi)={vdd} v(xcol0.xsense.qib)=0
++ v(xcol1.xcell0.q)={vdd} v(xcol1.xcell0.qb)=0 v(xcol1.xcell1.q)={vdd} v(xcol1.xcell1.qb)=0 v(xcol1.xcell2.q)={vdd} v(xcol1.xcell2.qb)=0 v(xcol1.xcell3.q)={vdd} v(xcol1.xcell3.qb)=0
++ v(xcol1.xcell4.q)={vdd} v(xcol1.xcell4.qb)=0 v(xcol1.xcell5.q)={vdd} v(xcol1.xcell5.qb)=0 v(xcol1.xcell6.q)={vdd} v(xcol1.xcell6.qb)=0 v(xcol1.xcell7.q)={vdd} v(xcol1.xcell7.qb)=0
++ v(xcol1.xcell8.q)={vdd} v(xcol1.xcell8.qb)=0 v(xcol1.xcell9.q)={vdd} v(xcol1.xcell9.qb)=0 v(xcol1.xcell10.q)={vdd} v(xcol1.xcell10.qb)=0 v(xcol1.xcell11.q)={vdd} v(xcol1.xcell11.qb)=0
++ v(xcol1.xcell12.q)={vdd} v(xcol1.xcell12.qb)=0 v(xcol1.xcell13.q)={vdd} v(xcol1.xcell13.qb)=0 v(xcol1.xcell14.q)={vdd} v(xcol1.xcell14.qb)=0 v(xcol1.xcell15.q)={vdd} v(xcol1.xcell15.qb)=0
++ v(xcol0.xcell0.q)={vdd} v(xcol0.xcell0.qb)=0 v(xcol0.xcell1.q)={vdd} v(xcol0.xcell1.qb)=0 v(xcol0.xcell2.q)={vdd} v(xcol0.xcell2.qb)=0 v(xcol0.xcell3.q)={vdd} v(xcol0.xcell3.qb)=0
++ v(xcol0.xcell4.q)={vdd} v(xcol0.xcell4.qb)=0 v(xcol0.xcell5.q)={vdd} v(xcol0.xcell5.qb)=0 v(xcol0.xcell6.q)={vdd} v(xcol0.xcell6.qb)=0 v(xcol0.xcell7.q)={vdd} v(xcol0.xcell7.qb)=0
++ v(xcol0.xcell8.q)={vdd} v(xcol0.xcell8.qb)=0 v(xcol0.xcell9.q)={vdd} v(xcol0.xcell9.qb)=0 v(xcol0.xcell10.q)={vdd} v(xcol0.xcell10.qb)=0 v(xcol0.xcell11.q)={vdd} v(xcol0.xcell11.qb)=0
++ v(xcol0.xcell12.q)={vdd} v(xcol0.xcell12.qb)=0 v(xcol0.xcell13.q)={vdd} v(xcol0.xcell13.qb)=0 v(xcol0.xcell14.q)={vdd} v(xcol0.xcell14.qb)=0 v(xcol0.xcell15.q)={vdd} v(xcol0.xcell15.qb)=0
++ v(xsa_load0.qi)=0 v(xsa_load0.qib)={vdd} v(xsa_load1.qi)=0 v(xsa_load1.qib)={vdd} v(xsa_load2.qi)=0 v(xsa_load2.qib)={vdd} v(xsa_load3.qi)=0 v(xsa_load3.qib)={vdd} v(xsa_load4.qi)=0 v(xsa_load4.qib)={vdd} v(xsa_load5.qi)=0 v(xsa_load5.qib)={vdd} v(xsa_load6.qi)=0 v(xsa_load6.qib)={vdd}
++ v(xsa_load7.qi)=0 v(xsa_load7.qib)={vdd} v(xsa_load8.qi)=0 v(xsa_load8.qib)={vdd} v(xsa_load9.qi)=0 v(xsa_load9.qib)={vdd} v(xsa_load10.qi)=0 v(xsa_load10.qib)={vdd} v(xsa_load11.qi)=0 v(xsa_load11.qib)={vdd} v(xsa_load12.qi)=0 v(xsa_load12.qib)={vdd} v(xsa_load13.qi)=0 v(xsa_load13.qib)={vdd}
+
+.control
+save v(VDD) v(CLK) v(RWL15) v(xrep.rblr) v(SAE) v(Q1) v(Q0)
+tran 10p 20n
+set wr_singlescale
+set wr_vecnames
+wrdata read_path.dat v(VDD) v(CLK) v(RWL15) v(xrep.rblr) v(SAE) v(Q1) v(Q0)
+.endc
+.end
