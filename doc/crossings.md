@@ -25,30 +25,30 @@ given (the drawn column's extraction), and 'schematic' that at least one block w
 | write_margin | ff_hot_low | write_margin | 709.4 | mV | at least 150 (3sigma) | pass, schematic |
 | write_margin | sf_cold | write_margin | 686.9 | mV | at least 150 (3sigma) | pass, schematic |
 | write_margin | fs_hot | write_margin | 601.2 | mV | at least 150 (3sigma) | pass, schematic |
-| sense_offset | ss_cold_high | sense_offset | 5.47 | mV | at most 10 (sigma) | pass, configured |
-| sense_offset | ss_cold_high | sense_offset_mean | -24.62 | mV | at least -15, at most 15 (mean) | fail, configured |
-| sense_offset | ff_hot_low | sense_offset | 6.194 | mV | at most 10 (sigma) | pass, configured |
-| sense_offset | ff_hot_low | sense_offset_mean | -24.73 | mV | at least -15, at most 15 (mean) | fail, configured |
-| sense_offset | sf_cold | sense_offset | 5.248 | mV | at most 10 (sigma) | pass, configured |
-| sense_offset | sf_cold | sense_offset_mean | -22.75 | mV | at least -15, at most 15 (mean) | fail, configured |
-| sense_offset | fs_hot | sense_offset | 5.348 | mV | at most 10 (sigma) | pass, configured |
-| sense_offset | fs_hot | sense_offset_mean | -20.88 | mV | at least -15, at most 15 (mean) | fail, configured |
-| read_access | ss_cold_high | access_time | 1.87 | ns | at most 5 | pass, schematic |
-| read_access | ss_cold_high | access_time_stretch | 1.87 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | ss_cold_high | read0_weak_cell | 3.12 | x | at least 1.7 | pass, schematic |
-| read_access | ss_cold_high | sae_to_q | 1.354 | ns | at most 1 | fail, schematic |
-| read_access | ff_hot_low | access_time | 2.393 | ns | at most 5 | pass, schematic |
-| read_access | ff_hot_low | access_time_stretch | 2.393 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | ff_hot_low | read0_weak_cell | 3.246 | x | at least 1.7 | pass, schematic |
-| read_access | ff_hot_low | sae_to_q | 1.835 | ns | at most 1 | fail, schematic |
-| read_access | sf_cold | access_time | 2.525 | ns | at most 5 | pass, schematic |
-| read_access | sf_cold | access_time_stretch | 2.525 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | sf_cold | read0_weak_cell | 3.282 | x | at least 1.7 | pass, schematic |
-| read_access | sf_cold | sae_to_q | 1.907 | ns | at most 1 | fail, schematic |
-| read_access | fs_hot | access_time | 2.957 | ns | at most 5 | pass, schematic |
-| read_access | fs_hot | access_time_stretch | 2.957 | ns | at most 3.5 | pass (stretch), schematic |
-| read_access | fs_hot | read0_weak_cell | 2.688 | x | at least 1.7 | pass, schematic |
-| read_access | fs_hot | sae_to_q | 2.256 | ns | at most 1 | fail, schematic |
+| sense_offset | ss_cold_high | sense_offset | 5.565 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | ss_cold_high | sense_offset_mean | -1.161 | mV | at least -15, at most 15 (mean) | pass, configured |
+| sense_offset | ff_hot_low | sense_offset | 6.337 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | ff_hot_low | sense_offset_mean | -3.329 | mV | at least -15, at most 15 (mean) | pass, configured |
+| sense_offset | sf_cold | sense_offset | 5.369 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | sf_cold | sense_offset_mean | -3.333 | mV | at least -15, at most 15 (mean) | pass, configured |
+| sense_offset | fs_hot | sense_offset | 5.431 | mV | at most 10 (sigma) | pass, configured |
+| sense_offset | fs_hot | sense_offset_mean | -2.389 | mV | at least -15, at most 15 (mean) | pass, configured |
+| read_access | ss_cold_high | access_time | 1.901 | ns | at most 5 | pass, schematic |
+| read_access | ss_cold_high | access_time_stretch | 1.901 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | ss_cold_high | read0_weak_cell | 3.119 | x | at least 1.7 | pass, schematic |
+| read_access | ss_cold_high | sae_to_q | 1.385 | ns | at most 1 | fail, schematic |
+| read_access | ff_hot_low | access_time | 2.448 | ns | at most 5 | pass, schematic |
+| read_access | ff_hot_low | access_time_stretch | 2.448 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | ff_hot_low | read0_weak_cell | 3.244 | x | at least 1.7 | pass, schematic |
+| read_access | ff_hot_low | sae_to_q | 1.89 | ns | at most 1 | fail, schematic |
+| read_access | sf_cold | access_time | 2.567 | ns | at most 5 | pass, schematic |
+| read_access | sf_cold | access_time_stretch | 2.567 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | sf_cold | read0_weak_cell | 3.281 | x | at least 1.7 | pass, schematic |
+| read_access | sf_cold | sae_to_q | 1.949 | ns | at most 1 | fail, schematic |
+| read_access | fs_hot | access_time | 3.029 | ns | at most 5 | pass, schematic |
+| read_access | fs_hot | access_time_stretch | 3.029 | ns | at most 3.5 | pass (stretch), schematic |
+| read_access | fs_hot | read0_weak_cell | 2.686 | x | at least 1.7 | pass, schematic |
+| read_access | fs_hot | sae_to_q | 2.328 | ns | at most 1 | fail, schematic |
 | ctrl_timing | ss_cold_high | wordlines_low_first | 7.108 | ns | at least 0 | pass, schematic |
 | ctrl_timing | ss_cold_high | sae_once | 1 | edges | at least 1, at most 1 | pass, schematic |
 | ctrl_timing | ss_cold_high | write_pulse | 2.78 | ns | at most 5 | pass, schematic |
@@ -78,6 +78,6 @@ given (the drawn column's extraction), and 'schematic' that at least one block w
 | keeper_contention | fs_hot | keeper_loses_3sigma | 20.08 | x | at least 2 (3sigma) | pass, schematic |
 | keeper_contention | fs_hot | keeper_holds | 249 | mV | at least 0 | pass, schematic |
 
-8 of 60 rows missed their limit or gave no figure.
+4 of 60 rows missed their limit or gave no figure.
 
-Run: `python3 benches/crossings.py -j 3` with signoff/jervale.toml, on the work tree on commit 5b1269a, with the sense amplifier and replica of commit dbe0a4d not yet committed, 2026-12-25, 11 minutes, the netlists that the configuration names (each row says which), 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 fc094928401081fc68955fc9522e324b.
+Run: `python3 benches/crossings.py -j 2` with signoff/jervale.toml, on the work tree on commit 66007ff, with uncommitted changes, 2026-12-25, 13 minutes, the netlists that the configuration names (each row says which), 30 samples for the benches with mismatch, cells/jervale_sense.spice md5 fc094928401081fc68955fc9522e324b.
