@@ -9,7 +9,8 @@ rows 11 and 12 from a second reading of the plan. Row 13 was found in the
 first whole-macro run. Rows 14 to 17 come from a reading of the landed
 netlists and of ``read_access`` waveforms at ss, -40 C, 1.62 V on the
 schematic, and rows 18 to 22 from a review of the plan for the drawn column,
-the model and the self-test logic.
+the model and the self-test logic. Rows 23 to 25 were met while the model,
+the self-test bench and the drawn sense tile were built.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +236,11 @@ the model and the self-test logic.
      - serious
      - The model holds Q until the fastest CLK-to-Q change at ff, and the
        flow's SDC carries the macro's measured setup, hold and CLK-to-Q.
-     - Pending: the model and the controller are not built yet.
+     - ``bist_bench`` runs every fault with the model's parameters at the
+       earliest Q change (ff, -40 C), at typical and at the latest valid Q
+       (ss, 105 C); ``tests/test_model.py`` checks that Q holds until
+       ``t_q_hold_ns``; ``bist_setup_slack`` and ``bist_hold_slack`` with the
+       SDC's macro timing.
    * - 21
      - A deceptive read-destructive fault is never seen by March C-, so a
        bench that expects it flagged can never reach zero failures.
@@ -243,13 +248,49 @@ the model and the self-test logic.
      - The bench injects it with the expected verdict 'passes' and lists it as
        a known escape; the read-destructive fault that returns the flipped
        value is injected with the verdict 'fails'.
-     - Pending: the controller and its bench are not built yet.
+     - ``bist_bench``, whose fault list marks the deceptive form as an
+       expected pass and prints it as a known escape.
    * - 22
      - The planned model fault, a replica discharging cell left open, moves
        access by under 0.7 ns and leaves model agreement unchanged, so nothing
        fails.
      - moderate
-     - A slip with a large effect on a model figure that has a row, such as
-       the cell pull-up length typed as 0.15 instead of 0.5 against a row on
-       the model's leakage per bit at ff.
-     - Pending: the model is not built yet.
+     - A slip with a large effect on a model figure that has a row: the write
+       driver's foot gate typed VDD instead of WE_P (row 23 tells why not the
+       pull-up length), against the row ``model_leakage`` on the model's
+       leakage per bit, at most 3 nA.
+     - The planted fault ``wdrv_foot_on``, which takes the model's leakage at
+       ff to 5554 nA a bit.
+   * - 23
+     - The pull-up length slip of row 22, planted in the schematic bit cell.
+       The drawn column keeps L = 0.5, so the column's extraction no longer
+       matches its schematic and stops before any figure is made, which
+       signoff does not count as a catch.
+     - moderate
+     - The planted fault is a slip in a block that is still a schematic
+       (``jervale_wdrv``). A slip in a drawn block needs the layout and the
+       schematic changed alike.
+     - ``signoff extract signoff/jervale.toml jervale_column`` with the
+       pull-up patch fails on the L mismatch (run on 2026-12-25); the fault
+       ``wdrv_foot_on`` in the faults check.
+   * - 24
+     - Macro timing for the self-test taken at the corners' own temperatures.
+       ``model_check`` at ss runs at -40 C and gives valid Q 3.744 ns after
+       CLK, but ss at 105 C gives 4.116 ns; ff at 105 C gives the first Q
+       change at 1.879 ns, but ff at -40 C at 1.568 ns. A bench or an SDC
+       built from the corner runs alone checks a window narrower than the
+       macro's.
+     - moderate
+     - The bench's slowest and fastest parameter files and the SDC's input
+       delays on Q come from ``model_check`` at the temperature ends of ss and
+       ff (``--at temp=105`` and ``--at temp=-40``).
+     - ``bist_bench`` and ``bist_flow`` with those files, named in them.
+   * - 25
+     - The drawn sense tile, read at every corner: the mean offset was -22 to
+       -29 mV against 15 mV, because DR, OUTR and the TAIL line carried more
+       wiring than their partners.
+     - moderate
+     - A met2 ballast of about 2 fF on DL. Balancing the wiring alone left
+       -17 mV. The ballast costs 77 ps of access at ss, 105 C and 1.5 uW.
+     - ``sense_offset_mean`` at every corner and at the crossings
+       (``doc/crossings.md``).
