@@ -1,0 +1,238 @@
+Jervale input setup and hold against CLK rising: control, decoder, wordline and write drivers over five cycles
+
+* supply
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+
+* offsets in ns, set by the search with --at
+.param su_a=1 su_d=1 su_we=1 ho_a=1 ho_d=1 ho_we=1
+
+* clock, 50 MHz, rising edges centred at 10.05, 30.05, 50.05, 70.05 and 90.05 ns
+VCLK CLKS VSS PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+RCLK CLKS CLK 1k
+
+* Each input edge takes 100 ps and is centred on its time. A and D go 0x5 and
+* 0x5555 to 0xA and 0xAAAA, so every latch sees a rise or a fall in the same step.
+* cycle 1 writes, A and D change su_a and su_d before CLK and must be caught
+* cycle 2 writes 0x5 and 0x5555, A and D change ho_a and ho_d after CLK and WE falls
+* ho_we after CLK, none of which may be caught
+* cycle 3 must write, WE rising su_we before CLK
+* cycle 4 must read, WE falling su_we before CLK
+* cycle 5 must read, WE rising ho_we after CLK
+VAE AES VSS PWL(0 {vdd} {(10-su_a)*1n} {vdd} {(10.1-su_a)*1n} 0 15n 0 15.1n {vdd} {(30+ho_a)*1n} {vdd} {(30.1+ho_a)*1n} 0)
+VAO AOS VSS PWL(0 0 {(10-su_a)*1n} 0 {(10.1-su_a)*1n} {vdd} 15n {vdd} 15.1n 0 {(30+ho_a)*1n} 0 {(30.1+ho_a)*1n} {vdd})
+VDE DES VSS PWL(0 {vdd} {(10-su_d)*1n} {vdd} {(10.1-su_d)*1n} 0 15n 0 15.1n {vdd} {(30+ho_d)*1n} {vdd} {(30.1+ho_d)*1n} 0)
+VDO DOS VSS PWL(0 0 {(10-su_d)*1n} 0 {(10.1-su_d)*1n} {vdd} 15n {vdd} 15.1n 0 {(30+ho_d)*1n} 0 {(30.1+ho_d)*1n} {vdd})
+VWE WES VSS PWL(0 {vdd} {(30+ho_we)*1n} {vdd} {(30.1+ho_we)*1n} 0 {(50-su_we)*1n} 0 {(50.1-su_we)*1n} {vdd} {(70-su_we)*1n} {vdd} {(70.1-su_we)*1n} 0 {(90+ho_we)*1n} 0 {(90.1+ho_we)*1n} {vdd})
+RWE WES WE 1k
+RA0 AES A0 1k
+RA1 AOS A1 1k
+RA2 AES A2 1k
+RA3 AOS A3 1k
+RD0 DES D0 1k
+RD1 DOS D1 1k
+RD2 DES D2 1k
+RD3 DOS D3 1k
+RD4 DES D4 1k
+RD5 DOS D5 1k
+RD6 DES D6 1k
+RD7 DOS D7 1k
+RD8 DES D8 1k
+RD9 DOS D9 1k
+RD10 DES D10 1k
+RD11 DOS D11 1k
+RD12 DES D12 1k
+RD13 DOS D13 1k
+RD14 DES D14 1k
+RD15 DOS D15 1k
+
+* blocks
+XCTRL CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE_RAW WLOFF AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WE_P WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl
+XDEC AL0 AL1 AL2 AL3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VDD VSS jervale_decoder
+XROW0 SEL0 WWLEN RWLEN WWL0 RWL0 VDD VSS jervale_wldrv
+XROW1 SEL1 WWLEN RWLEN WWL1 RWL1 VDD VSS jervale_wldrv
+XROW2 SEL2 WWLEN RWLEN WWL2 RWL2 VDD VSS jervale_wldrv
+XROW3 SEL3 WWLEN RWLEN WWL3 RWL3 VDD VSS jervale_wldrv
+XROW4 SEL4 WWLEN RWLEN WWL4 RWL4 VDD VSS jervale_wldrv
+XROW5 SEL5 WWLEN RWLEN WWL5 RWL5 VDD VSS jervale_wldrv
+XROW6 SEL6 WWLEN RWLEN WWL6 RWL6 VDD VSS jervale_wldrv
+XROW7 SEL7 WWLEN RWLEN WWL7 RWL7 VDD VSS jervale_wldrv
+XROW8 SEL8 WWLEN RWLEN WWL8 RWL8 VDD VSS jervale_wldrv
+XROW9 SEL9 WWLEN RWLEN WWL9 RWL9 VDD VSS jervale_wldrv
+XROW10 SEL10 WWLEN RWLEN WWL10 RWL10 VDD VSS jervale_wldrv
+XROW11 SEL11 WWLEN RWLEN WWL11 RWL11 VDD VSS jervale_wldrv
+XROW12 SEL12 WWLEN RWLEN WWL12 RWL12 VDD VSS jervale_wldrv
+XROW13 SEL13 WWLEN RWLEN WWL13 RWL13 VDD VSS jervale_wldrv
+XROW14 SEL14 WWLEN RWLEN WWL14 RWL14 VDD VSS jervale_wldrv
+XROW15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD VSS jervale_wldrv
+XDUMMY WWLEN RWLEN WLOFF VDD VSS jervale_dummywl
+XWD0 DL0 WE_P WBL0 WBLB0 VDD VSS jervale_wdrv
+XWD1 DL1 WE_P WBL1 WBLB1 VDD VSS jervale_wdrv
+XWD2 DL2 WE_P WBL2 WBLB2 VDD VSS jervale_wdrv
+XWD3 DL3 WE_P WBL3 WBLB3 VDD VSS jervale_wdrv
+XWD4 DL4 WE_P WBL4 WBLB4 VDD VSS jervale_wdrv
+XWD5 DL5 WE_P WBL5 WBLB5 VDD VSS jervale_wdrv
+XWD6 DL6 WE_P WBL6 WBLB6 VDD VSS jervale_wdrv
+XWD7 DL7 WE_P WBL7 WBLB7 VDD VSS jervale_wdrv
+XWD8 DL8 WE_P WBL8 WBLB8 VDD VSS jervale_wdrv
+XWD9 DL9 WE_P WBL9 WBLB9 VDD VSS jervale_wdrv
+XWD10 DL10 WE_P WBL10 WBLB10 VDD VSS jervale_wdrv
+XWD11 DL11 WE_P WBL11 WBLB11 VDD VSS jervale_wdrv
+XWD12 DL12 WE_P WBL12 WBLB12 VDD VSS jervale_wdrv
+XWD13 DL13 WE_P WBL13 WBLB13 VDD VSS jervale_wdrv
+XWD14 DL14 WE_P WBL14 WBLB14 VDD VSS jervale_wdrv
+XWD15 DL15 WE_P WBL15 WBLB15 VDD VSS jervale_wdrv
+
+* wordline loads, 17 cells and 68 um of wire a row
+XLWA0 VSS WWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB0 VDD WWL0 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR0 VSS RWL0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL0 WWL0 VSS 13.6f
+CRWL0 RWL0 VSS 13.6f
+XLWA1 VSS WWL1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB1 VDD WWL1 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL1 WWL1 VSS 13.6f
+CRWL1 RWL1 VSS 13.6f
+XLWA2 VSS WWL2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB2 VDD WWL2 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR2 VSS RWL2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL2 WWL2 VSS 13.6f
+CRWL2 RWL2 VSS 13.6f
+XLWA3 VSS WWL3 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB3 VDD WWL3 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR3 VSS RWL3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL3 WWL3 VSS 13.6f
+CRWL3 RWL3 VSS 13.6f
+XLWA4 VSS WWL4 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB4 VDD WWL4 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR4 VSS RWL4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL4 WWL4 VSS 13.6f
+CRWL4 RWL4 VSS 13.6f
+XLWA5 VSS WWL5 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB5 VDD WWL5 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR5 VSS RWL5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL5 WWL5 VSS 13.6f
+CRWL5 RWL5 VSS 13.6f
+XLWA6 VSS WWL6 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB6 VDD WWL6 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR6 VSS RWL6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL6 WWL6 VSS 13.6f
+CRWL6 RWL6 VSS 13.6f
+XLWA7 VSS WWL7 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB7 VDD WWL7 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR7 VSS RWL7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL7 WWL7 VSS 13.6f
+CRWL7 RWL7 VSS 13.6f
+XLWA8 VSS WWL8 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB8 VDD WWL8 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR8 VSS RWL8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL8 WWL8 VSS 13.6f
+CRWL8 RWL8 VSS 13.6f
+XLWA9 VSS WWL9 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB9 VDD WWL9 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR9 VSS RWL9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL9 WWL9 VSS 13.6f
+CRWL9 RWL9 VSS 13.6f
+XLWA10 VSS WWL10 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB10 VDD WWL10 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR10 VSS RWL10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL10 WWL10 VSS 13.6f
+CRWL10 RWL10 VSS 13.6f
+XLWA11 VSS WWL11 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB11 VDD WWL11 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR11 VSS RWL11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL11 WWL11 VSS 13.6f
+CRWL11 RWL11 VSS 13.6f
+XLWA12 VSS WWL12 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB12 VDD WWL12 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR12 VSS RWL12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL12 WWL12 VSS 13.6f
+CRWL12 RWL12 VSS 13.6f
+XLWA13 VSS WWL13 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB13 VDD WWL13 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR13 VSS RWL13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL13 WWL13 VSS 13.6f
+CRWL13 RWL13 VSS 13.6f
+XLWA14 VSS WWL14 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB14 VDD WWL14 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR14 VSS RWL14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL14 WWL14 VSS 13.6f
+CRWL14 RWL14 VSS 13.6f
+XLWA15 VSS WWL15 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLWB15 VDD WWL15 VDD VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+XLR15 VSS RWL15 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
+CWWL15 WWL15 VSS 13.6f
+CRWL15 RWL15 VSS 13.6f
+
+* write bitline loads, 50 um of wire and 17 access drains a column
+CWBL0 WBL0 VSS 12f
+CWBLB0 WBLB0 VSS 12f
+CWBL1 WBL1 VSS 12f
+CWBLB1 WBLB1 VSS 12f
+CWBL2 WBL2 VSS 12f
+CWBLB2 WBLB2 VSS 12f
+CWBL3 WBL3 VSS 12f
+CWBLB3 WBLB3 VSS 12f
+CWBL4 WBL4 VSS 12f
+CWBLB4 WBLB4 VSS 12f
+CWBL5 WBL5 VSS 12f
+CWBLB5 WBLB5 VSS 12f
+CWBL6 WBL6 VSS 12f
+CWBLB6 WBLB6 VSS 12f
+CWBL7 WBL7 VSS 12f
+CWBLB7 WBLB7 VSS 12f
+CWBL8 WBL8 VSS 12f
+CWBLB8 WBLB8 VSS 12f
+CWBL9 WBL9 VSS 12f
+CWBLB9 WBLB9 VSS 12f
+CWBL10 WBL10 VSS 12f
+CWBLB10 WBLB10 VSS 12f
+CWBL11 WBL11 VSS 12f
+CWBLB11 WBLB11 VSS 12f
+CWBL12 WBL12 VSS 12f
+CWBLB12 WBLB12 VSS 12f
+CWBL13 WBL13 VSS 12f
+CWBLB13 WBLB13 VSS 12f
+CWBL14 WBL14 VSS 12f
+CWBLB14 WBLB14 VSS 12f
+CWBL15 WBL15 VSS 12f
+CWBLB15 WBLB15 VSS 12f
+
+* cells that show the writes, rows 0 and 1 of columns 0 and 1
+XC0R0 WWL0 RWL0 WBL0 WBLB0 VDD VDD VSS jervale_bitcell
+XC0R1 WWL1 RWL1 WBL0 WBLB0 VDD VDD VSS jervale_bitcell
+XC1R0 WWL0 RWL0 WBL1 WBLB1 VDD VDD VSS jervale_bitcell
+XC1R1 WWL1 RWL1 WBL1 WBLB1 VDD VDD VSS jervale_bitcell
+.ic v(xc0r0.q)=0 v(xc0r0.qb)={vdd} v(xc0r1.q)={vdd} v(xc0r1.qb)=0
+.ic v(xc1r0.q)={vdd} v(xc1r0.qb)=0 v(xc1r1.q)=0 v(xc1r1.qb)={vdd}
+
+* precharge and sense clock loads: 17 precharge gates, 16 sense amplifier clocks, wire
+XLPCH VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+CPCHB PCHB VSS 13.6f
+XLSAN VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XLSAP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=26.9 l=0.15 ad=7.801 as=7.801 pd=54.38 ps=54.38
+CSAE SAE VSS 12.8f
+XLRD VSS RWLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* replica stand-in
+* SAE_RAW is a delayed copy of RWLD, so it also falls back once RWLD ends,
+* as the replica bitline does when its keeper recovers.
+RREP RWLD REP 20k
+CREP REP VSS 20f
+XRP1 REPB REP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRN1 REPB REP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRP2 SAE_RAW REPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRN2 SAE_RAW REPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+
+* A 20 ps step ceiling, because without it the step collapsed at an input edge
+* near CLK at ss and the run aborted.
+.tran 10p 100.5n 0 20p
+.control
+save vdd clk we a0 a1 d0 d1 al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 we_p wwlen rwlen
+run
+set wr_singlescale
+set wr_vecnames
+wrdata input_timing.dat v(vdd) v(clk) v(we) v(a0) v(a1) v(d0) v(d1) v(al0) v(al1) v(al2) v(al3) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15) v(we_p) v(wwlen) v(rwlen)
+.endc

@@ -2,6 +2,8 @@
 
 Jervale is a 256-bit SRAM macro, 16 words of 16 bits, built from 8T cells on SKY130 at 1.8 V. It is the packet and coefficient buffer of a low-power sub-GHz radio, where it replaces a bank of standard-cell flip-flops. The macro does one read or one write in each cycle of a 50 MHz clock. Its headline figure is read access time, and standby leakage comes next, because the buffer holds its data through every sleep interval.
 
+The datasheet for users of the macro is `doc/datasheet.md`. Its figures outside CI come from `make datasheet` and are recorded in `doc/characterisation.md`.
+
 The cell's separate read port (MRD under MRA) never disturbs the stored value, so the storage latch is sized for hold and write alone. Every length in the cell was fixed from leakage and write sweeps first (`doc/cell_sizing.md`). The threshold flavour of each of its six NMOS devices (nfet_01v8 or nfet_01v8_lvt) was then chosen by a statistical design of experiments solved by integer programming, after "Statistical DOE-ILP Based Power-Performance-Process (P3) Optimization of Nano-CMOS SRAM", sections 3 and 5 (`doe/`, report in `doc/threshold_assignment.md`).
 
 ```
@@ -123,8 +125,12 @@ make test
 | `make layout` | the drawn column, `build/gds/jervale_column.gds` |
 | `make crossings` | each block's shortest bench at the corner crossings that CI leaves out, recorded in `doc/crossings.md` (outside CI) |
 | `make doe` | the DOE-ILP flow on the sized cell, then applies its choice to `cells/jervale_bitcell.spice` (6.5 minutes with its default of two ngspice processes; not timed with more) |
+| `make bist` | the March C- controller against the timed model with every planted memory fault, and its reset test, in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, work folder under `build/bist/` |
+| `make factorial` | all 64 flavour assignments at typical against the L8 prediction, recorded in `doc/threshold_assignment.md` (outside CI, 14 minutes on 3 cores) |
+| `make datasheet` | the characterisation runs for `doc/datasheet.md` (setup and hold, fastest clock, energy, standby and access against temperature, VREF window), recorded in `doc/characterisation.md`, and the plots (outside CI, about 75 minutes of runs on 3 cores) |
 
-The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and make. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the sky130hd platform), Python 3.11 with numpy, scipy and pytest, and make. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Layout of the sources
 
@@ -134,6 +140,10 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | `layout/` | `klayout.db` scripts of the drawn column: the bit cell and cell stack, the precharge and keeper, the sense amplifier, and the assembly |
 | `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`, and `vref_recovery.sp` and `macro_standby.sp` by `benches/gen_decks.py`; `benches/sizing/` holds the cell sizing runs, `benches/power_split.py` splits the supply power of the whole macro by block group, and `benches/crossings.py` runs the crossings outside CI |
 | `measure/` | post-processors that turn a bench's waveforms into figures |
+| `model/` | the timed real-number SystemVerilog model of the macro (`doc/model.md`); `benches/model_check/` gives it its parameters at each corner and compares it with the transistors |
+| `rtl/` | the March C- self-test controller in SystemVerilog (`doc/bist.md`) |
+| `bist/` | the controller's testbench around the model, its reset test, and its OpenROAD flow script with the SDC |
+| `characterise/` | the characterisation configuration, decks and scripts behind the datasheet, run by `signoff sim` outside CI, with their results in `characterise/results/` |
 | `doe/` | the threshold-assignment flow and its tests |
 | `signoff/` | the sign-off configurations of the macro and of the drawn column, the locked limits and the open items |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -130,3 +130,39 @@ taskset -c 6,7 python3 -m doe run --seed 7000
 ```
 
 The run took 6.5 minutes on two cores and leaves its decks, logs and `choice.json` in `build/doe/`.
+
+<!-- factorial begin -->
+## Full factorial at typical
+
+To see how far the L8 equations can be trusted, every one of the 64 assignments was simulated at typical (typical NMOS and PMOS, 27 C, 1.8 V, kit section tt_mm) with the flow's own decks and 20 mismatch copies a deck, each condition drawing the same copies for every assignment (seed 7000 plus the flow's offsets). Hold SNM is the butterfly at typical. The L8 equations were then fitted again from the eight L8 trials among the 64 and used to predict the other 56. These equations are not the ones above, which were fitted at the binding corners, so this is a check of the method rather than of the chosen cell's margins.
+
+| Response | Spread over the 64 | RMS error | Worst error | Worst at | RMS relative | Worst relative | Column 3 |
+|---|---|---|---|---|---|---|---|
+| leak_mean (nA) | 0.002408 | 0.0001663 | 0.0003698 | 111110 | 1.3% | 2.7% | -5.774e-05 |
+| leak_sigma (nA) | 0.001154 | 0.0002416 | 0.0005346 | 111101 | 84.1% | 328.0% | -0.000112 |
+| snm_mean (mV) | 79.82 | 17.12 | 21.58 | 100000 | 2.7% | 3.4% | -17.08 |
+| snm_sigma (mV) | 5.766 | 1.645 | 4.381 | 010010 | 28.6% | 88.9% | 0.2703 |
+| wm_mean (mV) | 137.9 | 17.83 | 33 | 010100 | 2.0% | 3.8% | -24.63 |
+| wm_sigma (mV) | 26.24 | 5.181 | -10.44 | 110111 | 28.4% | 90.0% | 2.757 |
+| delay_mean (ns) | 0.03377 | 0.001895 | -0.004666 | 011111 | 1.4% | 3.2% | 0.0006374 |
+| delay_sigma (ns) | 0.008129 | 0.001286 | 0.003007 | 110101 | 25.0% | 55.3% | 0.0007522 |
+
+An error is the prediction minus the simulation. Relative errors are against the simulated value.
+The L8 could not predict leak_sigma, snm_mean, snm_sigma, wm_sigma, delay_sigma: the worst error is more than a quarter of the spread over the 64 assignments, so the equation misorders assignments there.
+
+Every assignment meets the flow's three limits at typical, where the largest mean cell leakage is 0.0144 nA against 2 nA, so the ranking below is by simulated delay_mean alone. The flow chose at the binding conditions, so the rank says how much read delay the choice gives up at typical, not whether it was right.
+
+| Response | chosen cell 011010 | best of the 64 000000 | L8 at typical would choose 100010 |
+|---|---|---|---|
+| leak_mean (nA) | 0.0138 | 0.01323 | 0.01321 |
+| leak_sigma (nA) | 0.0005445 | 0.0005131 | 0.000609 |
+| snm_mean (mV) | 626.7 | 627 | 628.7 |
+| snm_sigma (mV) | 9.263 | 8.915 | 10.69 |
+| wm_mean (mV) | 867.1 | 970 | 950.7 |
+| wm_sigma (mV) | 31.14 | 15.28 | 10.43 |
+| delay_mean (ns) | 0.1159 | 0.11 | 0.116 |
+| delay_sigma (ns) | 0.003364 | 0.002662 | 0.003538 |
+| rank | 20 | 1 | 28 |
+
+Run: `python3 -m doe factorial --seed 7000 --workers 3`, 2026-12-25, the work tree on commit 21aaa49, with uncommitted changes, 14 minutes, schematic cell, results in `doe/factorial.json`. The section is written by `python3 -m doe factorial` and checked by `python3 -m doe check`.
+<!-- factorial end -->
