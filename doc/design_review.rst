@@ -275,9 +275,9 @@ the self-test bench and the drawn sense tile were built.
        ``wdrv_foot_on`` in the faults check.
    * - 24
      - Macro timing for the self-test taken at the corners' own temperatures.
-       ``model_check`` at ss runs at -40 C and gives valid Q 3.744 ns after
-       CLK, but ss at 105 C gives 4.116 ns; ff at 105 C gives the first Q
-       change at 1.879 ns, but ff at -40 C at 1.568 ns. A bench or an SDC
+       ``model_check`` at ss runs at -40 C and gives valid Q 3.838 ns after
+       CLK, but ss at 105 C gives 4.194 ns; ff at -40 C gives the first Q
+       change at 1.630 ns, earlier than at the ff corner's 105 C. A bench or an SDC
        built from the corner runs alone checks a window narrower than the
        macro's.
      - moderate

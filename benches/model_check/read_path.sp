@@ -41,6 +41,24 @@ Xwlend WWLEN RWLEN WLOFF VDD 0 jervale_dummywl
 Rsel SEL15 VDD 1k
 Xrow15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD 0 jervale_wldrv
 
+* the other 15 row drivers load the enables, their selects low
+Rsel_off SELOFF 0 1k
+Xrow0 SELOFF WWLEN RWLEN WWL0 RWL0 VDD 0 jervale_wldrv
+Xrow1 SELOFF WWLEN RWLEN WWL1 RWL1 VDD 0 jervale_wldrv
+Xrow2 SELOFF WWLEN RWLEN WWL2 RWL2 VDD 0 jervale_wldrv
+Xrow3 SELOFF WWLEN RWLEN WWL3 RWL3 VDD 0 jervale_wldrv
+Xrow4 SELOFF WWLEN RWLEN WWL4 RWL4 VDD 0 jervale_wldrv
+Xrow5 SELOFF WWLEN RWLEN WWL5 RWL5 VDD 0 jervale_wldrv
+Xrow6 SELOFF WWLEN RWLEN WWL6 RWL6 VDD 0 jervale_wldrv
+Xrow7 SELOFF WWLEN RWLEN WWL7 RWL7 VDD 0 jervale_wldrv
+Xrow8 SELOFF WWLEN RWLEN WWL8 RWL8 VDD 0 jervale_wldrv
+Xrow9 SELOFF WWLEN RWLEN WWL9 RWL9 VDD 0 jervale_wldrv
+Xrow10 SELOFF WWLEN RWLEN WWL10 RWL10 VDD 0 jervale_wldrv
+Xrow11 SELOFF WWLEN RWLEN WWL11 RWL11 VDD 0 jervale_wldrv
+Xrow12 SELOFF WWLEN RWLEN WWL12 RWL12 VDD 0 jervale_wldrv
+Xrow13 SELOFF WWLEN RWLEN WWL13 RWL13 VDD 0 jervale_wldrv
+Xrow14 SELOFF WWLEN RWLEN WWL14 RWL14 VDD 0 jervale_wldrv
+
 * row 15 across all 16 columns, gates and wire
 Xload0 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
 Xload1 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell

@@ -30,11 +30,11 @@ set macro_hold_ns(a) -0.033
 set macro_hold_ns(d) -0.052
 
 # CLK-to-Q from signoff sim signoff/jervale.toml model_check (2026-12-25) at the
-# temperature ends of the slow and fast corners: Q is valid 4.116 ns after CLK
-# at ss, 105 C (--corner ss --at temp=105), and first changes 1.568 ns after CLK
+# temperature ends of the slow and fast corners: Q is valid 4.194 ns after CLK
+# at ss, 105 C (--corner ss --at temp=105), and first changes 1.630 ns after CLK
 # at ff, -40 C (--corner ff --at temp=-40).
-set macro_q_valid_max_ns 4.116
-set macro_q_change_min_ns 1.568
+set macro_q_valid_max_ns 4.194
+set macro_q_change_min_ns 1.630
 
 foreach {pin ports} {we we a a[*] d d[*]} {
     set_output_delay -clock clk -max $macro_setup_ns($pin) [get_ports $ports]

@@ -56,9 +56,9 @@ The whole fault list runs with three model parameter files, at the two ends of t
 
 | Set | File | VDD | Q changes after CLK | Q valid after CLK |
 |---|---|---|---|---|
-| fastest | tests/cases/bist_model_fastest.params | 1.98 V, -40 C | 1.568 ns | 1.749 ns |
+| fastest | tests/cases/bist_model_fastest.params | 1.98 V, -40 C | 1.630 ns | 1.811 ns |
 | typical | tests/cases/model_typical.params | 1.80 V, 27 C | 2.354 ns | 2.594 ns |
-| slowest | tests/cases/bist_model_slowest.params | 1.62 V, 105 C | 3.725 ns | 4.116 ns |
+| slowest | tests/cases/bist_model_slowest.params | 1.62 V, 105 C | 3.803 ns | 4.194 ns |
 
 The three files hold the parameters that `signoff sim signoff/jervale.toml model_check` wrote on 2026-12-25 at ff and -40 C (`--corner ff --at temp=-40`), at tt, and at ss and 105 C (`--corner ss --at temp=105`): the temperature ends of the fast and slow corners, where Q changes earliest and becomes valid latest. The Results section of "Timed model of the macro" gives the five corners at their own temperatures. In `signoff sim signoff/jervale.toml bist_bench --corner tt` (2026-12-25, work tree over commit 66007ff) every set ran the whole fault list with 0 failures, in about 2 seconds.
 
@@ -108,8 +108,8 @@ The macro has no Liberty, so its interface is timed through the SDC against the 
 |---|---|---|---|
 | output delay, max (macro setup) | we / a / d | 1.731 / 0.178 / 0.207 ns | worst of five corners (ss), setup and hold characterisation |
 | output delay, min (macro hold, negated) | we / a / d | 0.034 / 0.033 / 0.052 ns | hold is negative at every corner, the largest is taken |
-| input delay, max (latest valid Q) | q | 4.116 ns | model_check at ss, 105 C |
-| input delay, min (earliest change of Q) | q | 1.568 ns | model_check at ff, -40 C |
+| input delay, max (latest valid Q) | q | 4.194 ns | model_check at ss, 105 C |
+| input delay, min (earliest change of Q) | q | 1.630 ns | model_check at ff, -40 C |
 | input and output delay | start, rst_n, status outputs | 4.0 ns (20 % of the period) | system budget |
 
 The setup and hold times come from `characterise/setup_hold.py --corners ss,tt,ff,sf,fs --steps 8` on the schematic periphery (2026-12-25), and CLK-to-Q from the model_check runs named above. WE needs the longest setup because the data latches only open in a precharge phase during which WE is high. The macro's hold times are all negative, so no delay cells are needed on A, D and WE, and the 8 hold buffers the flow adds sit on paths inside the controller.
@@ -119,11 +119,11 @@ After the flow, `bist/flow/figures.tcl` opens `6_final.odb` with both corners, r
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns | 10.984 (slow corner, Q into the failure registers; 14.615 at the fast corner) |
+| setup_slack_ns | 10.906 (slow corner, Q into the failure registers; 14.537 at the fast corner) |
 | hold_slack_ns | 0.207 (fast corner, between two controller registers; 0.882 at the slow corner) |
 | Run time | 1.8 minutes on 2 cores |
 
-Run: `signoff sim signoff/jervale.toml bist_flow --corner tt`, 2026-12-25, on the work tree over commit 66007ff with the macro's CLK-to-Q window of 1.568 to 4.116 ns in the SDC. The figures come from the routed controller with its own extracted wiring. The macro is not in this run, so they hold only as far as the SDC's macro timing does.
+Run: `signoff sim signoff/jervale.toml bist_flow --corner tt`, 2026-12-25, on the work tree over commit 5a0c3bd with the macro's CLK-to-Q window of 1.630 to 4.194 ns in the SDC. The figures come from the routed controller with its own extracted wiring. The macro is not in this run, so they hold only as far as the SDC's macro timing does.
 
 ## Planted faults
 

@@ -203,7 +203,7 @@ The timed SystemVerilog model (`doc/model.md`) composes CLK to Q from block runs
 | CLK rising to the first change of Q (output hold) | 2.354 | 3.433 | 1.879 | 3.017 | 2.857 | ns |
 | Standby leakage per bit | 0.019 | 0.015 | 0.410 | 0.647 | 0.015 | nA |
 
-At the temperature ends of the slow and fast corners the window is wider: `model_check` at ss, 105 C gives valid Q 4.116 ns after CLK, and at ff, -40 C the first change of Q 1.568 ns after CLK (`signoff sim signoff/jervale.toml model_check --corner ss --at temp=105` and `--corner ff --at temp=-40`, 2026-12-25, commit f52dda8's circuits). A register that samples Q must therefore do so at least 4.116 ns after CLK rising, and Q keeps its old value for at least 1.568 ns after CLK rising. The self-test bench and the flow's SDC use these two figures. The whole-macro transistor run at ss, -40 C, 1.62 V in the timing table (4.02 ns from CLK to the last Q at half swing) is later than the model's 3.744 ns, and the two are not yet reconciled, so a user should allow for the larger. The model's leakage per bit sums the blocks separately and is not the whole-macro figure of the standby table.
+At the temperature ends of the slow and fast corners the window is wider: `model_check` at ss, 105 C gives valid Q 4.194 ns after CLK, and at ff, -40 C the first change of Q 1.630 ns after CLK (`signoff sim signoff/jervale.toml model_check --corner ss --at temp=105` and `--corner ff --at temp=-40`, 2026-12-25, commit f52dda8's circuits). A register that samples Q must therefore do so at least 4.194 ns after CLK rising, and Q keeps its old value for at least 1.630 ns after CLK rising. The self-test bench and the flow's SDC use these two figures. The whole-macro transistor run at ss, -40 C, 1.62 V in the timing table (4.02 ns from CLK to the last Q at half swing) is later than the model's 3.744 ns, and the two are not yet reconciled, so a user should allow for the larger. The model's leakage per bit sums the blocks separately and is not the whole-macro figure of the standby table.
 
 ## Layout
 
