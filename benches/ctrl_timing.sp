@@ -198,6 +198,15 @@ XC1R1 WWL1 RWL1 WBL1 WBLB1 VDD VDD VSS jervale_bitcell
 .ic v(xc0r0.q)=0 v(xc0r0.qb)={vdd} v(xc0r1.q)={vdd} v(xc0r1.qb)=0
 .ic v(xc1r0.q)={vdd} v(xc1r0.qb)=0 v(xc1r1.q)=0 v(xc1r1.qb)={vdd}
 
+* precharge state of the control loops
+* Newton from zero does not settle the phase loop (PH, PCHB, the enables, the dummy
+* wordline, WLOFF) or the SAE latch and its buffer, and at fs the operating point fell
+* through gmin and source stepping to ngspice's transient fallback. These guesses are
+* the state with CLK low, which is the only DC solution, so the figures do not move.
+.nodeset v(xctrl.ph)={vdd} v(pchb)=0 v(xdummy.doff)={vdd} v(xdummy.doffb)=0
+.nodeset v(wloff)={vdd} v(xctrl.wloffb)=0
+.nodeset v(xctrl.saeq)=0 v(xctrl.saeqb)={vdd} v(xctrl.saex)=0 v(xctrl.saexb)={vdd} v(sae)=0
+
 * precharge and sense clock loads: 17 precharge gates, 16 sense amplifier clocks, wire
 XLPCH VDD PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
 CPCHB PCHB VSS 13.6f

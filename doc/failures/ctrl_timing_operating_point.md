@@ -28,16 +28,17 @@ The four crossings that `make crossings` runs (fs hot, sf cold, ss cold at 1.98 
 
 The bench now gives `.nodeset` guesses for PH, PCHB, DOFF, DOFFB, WLOFF and WLOFFB, and for SAEQ, SAEQB, SAEX, SAEXB and SAE, at their precharge levels. A nodeset only guides the first iterations, so the solution is the same one as before. The circuits are unchanged.
 
-The figures from `signoff sim signoff/jervale.toml ctrl_timing --corner C` before and after, on the schematic, are below. Every run wrote its four cells and saw one SAE edge.
+The figures before and after are below, on the schematic, from `signoff sim signoff/jervale.toml ctrl_timing --corner C` with the cells of commit dbb748c, without and with the nodesets (2026-12-25). The fs run before the change is signoff's fs deck without the nodesets, run by ngspice outside signoff with signoff's start-up settings and the same post-processor. Every run wrote its four cells and saw one SAE edge, and only the read wordline delay at fs moved, by 0.3 ps. With the nodesets every one of these runs found its operating point by direct iteration.
 
 | Corner | wl_low_margin_ns | t_wwl_pulse_ns | t_clk_rwl_ns |
 |---|---|---|---|
 | tt before | 6.693 | 3.156 | 0.5432 |
-| tt after | TT_WL | TT_WWL | TT_RWL |
+| tt after | 6.693 | 3.156 | 0.5432 |
 | ss before | 5.694 | 4.073 | 0.8562 |
-| ss after | SS_WL | SS_WWL | SS_RWL |
+| ss after | 5.694 | 4.073 | 0.8562 |
 | ff before | 7.099 | 2.759 | 0.4626 |
-| ff after | FF_WL | FF_WWL | FF_RWL |
+| ff after | 7.099 | 2.759 | 0.4626 |
+| fs before | 6.581 | 3.202 | 0.6459 |
 | fs after | 6.581 | 3.202 | 0.6462 |
 
-The other whole-periphery benches were not changed. Their run logs show the same pattern short of the fallback: most `read_access` runs reach their operating point through true gmin stepping and two needed source stepping, but none used the transient fallback.
+The other whole-periphery benches were not changed or rerun. The logs of 56 earlier `read_access` runs (sign-off corners and characterisation) show the same weakness short of the fallback. Most reached their operating point through true gmin stepping and two needed source stepping, but none used the transient fallback. The `vref_recovery` deck starts from stored states without an operating point.
