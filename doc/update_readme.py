@@ -25,14 +25,17 @@ def replace_between(text, tag, body):
 def budget(folder, report):
     """Runs and run minutes of each bench, from the start and end of each run's log.
 
-    Every run is one single-threaded ngspice process, so these are minutes of
-    one core while no more runs than cores are active, and more otherwise.
+    A deck's run is one single-threaded ngspice process, and a command bench
+    runs its own simulations one at a time, so these are minutes of one core
+    while no more runs than cores are active (the flow script takes two).
     """
     runs = collections.defaultdict(lambda: [0, 0.0])
-    for command in sorted(folder.glob("spec/*/*/run.log.cmd")):
-        log = command.with_name("run.log")
+    # decks leave run.log, command benches command.log
+    commands = sorted(folder.glob("spec/*/*/run.log.cmd")) + sorted(folder.glob("spec/*/*/command.log.cmd"))
+    for command in commands:
+        log = command.with_suffix("")
         if not log.is_file():
-            raise SystemExit(f"update_readme: {command.parent} has no run.log")
+            raise SystemExit(f"update_readme: {command.parent} has no {log.name}")
         bench = command.parent.parent.name
         runs[bench][0] += 1
         runs[bench][1] += (log.stat().st_mtime - command.stat().st_mtime) / 60
