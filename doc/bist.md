@@ -57,7 +57,7 @@ The whole fault list runs with three model parameter files, at the two ends of t
 | Set | File | VDD | Q changes after CLK | Q valid after CLK |
 |---|---|---|---|---|
 | fastest | tests/cases/bist_model_fastest.params | 1.98 V, -40 C | 1.630 ns | 1.811 ns |
-| typical | tests/cases/model_typical.params | 1.80 V, 27 C | 2.354 ns | 2.594 ns |
+| typical | tests/cases/model_typical.params | 1.80 V, 27 C | 2.413 ns | 2.652 ns |
 | slowest | tests/cases/bist_model_slowest.params | 1.62 V, 105 C | 3.803 ns | 4.194 ns |
 
 The three files hold the parameters that `signoff sim signoff/jervale.toml model_check` wrote on 2026-12-25 at ff and -40 C (`--corner ff --at temp=-40`), at tt, and at ss and 105 C (`--corner ss --at temp=105`): the temperature ends of the fast and slow corners, where Q changes earliest and becomes valid latest. The Results section of "Timed model of the macro" gives the five corners at their own temperatures. In `signoff sim signoff/jervale.toml bist_bench --corner tt` (2026-12-25, work tree over commit 66007ff) every set ran the whole fault list with 0 failures, in about 2 seconds.

@@ -88,7 +88,7 @@ Minimum and maximum are over the five process corners of the table below, each a
 
 The Source column names the netlist and the run of each figure:
 
-- CI: the last whole CI run, `.ci/run` on a clean clone of commit dd041bd, 2026-12-25.
+- CI: the last whole CI run, `.ci/run` on a clean clone of commit ed696e6, 2026-12-25.
 - Char: the characterisation record `doc/characterisation.md` (`make datasheet`), whose every section names its command, date and commit.
 - Extracted: the drawn and extracted column, with the control block, decoder, wordline drivers, write drivers and replica column as schematics.
 - Schematic: schematic netlists only.
@@ -97,15 +97,15 @@ The Source column names the netlist and the run of each figure:
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Read access time, read wordline at half swing to valid Q | every corner at -40 and 105 C | 1.377 | 2.16 | 3.404 | ns | CI, extracted (typical from Char) |
-| Read access time, stretch goal of the specification (3.5 ns) | as above | | | 3.404 | ns | CI, extracted |
+| Read access time, read wordline at half swing to valid Q | every corner at -40 and 105 C | 1.401 | 2.16 | 3.481 | ns | CI, extracted (typical from Char) |
+| Read access time, stretch goal of the specification (3.5 ns) | as above | | | 3.481 | ns | CI, extracted |
 | CLK rising to Q at half swing | ss, -40 C, 1.62 V, 20 ns period | | | 4.02 | ns | Char, extracted |
-| SAE to valid Q (the specification asks for at most 1.0 ns) | every corner at -40 and 105 C | 1.006 | | 2.585 | ns | CI, extracted |
+| SAE to valid Q (the specification asks for at most 1.0 ns) | every corner at -40 and 105 C | 1.03 | | 2.662 | ns | CI, extracted |
 | Write wordline pulse at half swing | every corner | 2.759 | | 4.41 | ns | CI, schematic |
 | Shortest clock period, 50 % duty cycle | ss, -40 C, 1.62 V | 9.25 | | | ns | Char, extracted |
 | Highest clock frequency | ss, -40 C, 1.62 V | | | 108 | MHz | Char, extracted |
 
-The SAE to Q row misses the specification's 1.0 ns at every corner (1.006 ns at best), and it is listed as open. The read access time from the read wordline still meets the specification's 5 ns and the 3.5 ns stretch goal, because the replica fires SAE early in the cycle.
+The SAE to Q row misses the specification's 1.0 ns at every corner (1.03 ns at best), and it is listed as open. The read access time from the read wordline still meets the specification's 5 ns and the 3.5 ns stretch goal, because the replica fires SAE early in the cycle.
 
 The shortest period was found by bisection on eight cycles that write opposite data to words 0 and 15 and read them back (0xA5C3 and its inverse). At 9.0 ns one of the four reads came back wrong (48 of 64 bits right), and at 8.0 ns two did. The read wordline enable is gated by CLK, so a high phase shorter than CLK to SAE ends a read before the sense amplifiers fire, and we expect that to be the limit here. The waveforms of the failing runs were not examined.
 
@@ -128,14 +128,14 @@ The worst column is the largest setup and the largest hold over the corners. WE'
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply power, alternating reads and writes at 50 MHz | tt (the specification allows 250 uW) | | 245.8 | | uW | CI, extracted |
+| Supply power, alternating reads and writes at 50 MHz | tt (the specification allows 250 uW) | | 247.2 | | uW | CI, extracted |
 | Supply power, alternating reads and writes at 50 MHz | every corner | 195.0 | 247.2 | 313.0 | uW | Char, extracted |
 | Energy of a read | every corner, 50 MHz | 5.50 | 6.96 | 8.78 | pJ | Char, extracted |
 | Energy of a write | every corner, 50 MHz | 2.30 | 2.93 | 3.74 | pJ | Char, extracted |
 | Standby current of the macro, per bit | ff, 105 C, 1.98 V, clock stopped | | | 0.331 | nA | CI, extracted |
-| Standby leakage of the array, per bit | ff, 105 C, 1.98 V, bitlines precharged, wordlines low | | | 0.489 | nA | CI, extracted |
+| Standby leakage of the array, per bit | ff, 105 C, 1.98 V, bitlines precharged, wordlines low | | | 0.488 | nA | CI, extracted |
 
-The energy of a cycle is the supply energy from one CLK rising edge to the next, so it includes the precharge that follows the access and 20 ns of standby current. It was taken over seven reads and seven writes with 16-bit LFSR data, each read returning the word just written. A read costs more than twice a write because the 16 sense amplifiers fire and every column reading 0 discharges its read bitline most of the way to ground. The 50 MHz power at tt from these runs (247.2 uW, a later tree than the CI run) is within 0.6 % of the CI figure for the same schedule.
+The energy of a cycle is the supply energy from one CLK rising edge to the next, so it includes the precharge that follows the access and 20 ns of standby current. It was taken over seven reads and seven writes with 16-bit LFSR data, each read returning the word just written. A read costs more than twice a write because the 16 sense amplifiers fire and every column reading 0 discharges its read bitline most of the way to ground. The 50 MHz power at tt from these runs (247.2 uW) equals the CI figure for the same schedule.
 
 The highest mean power is at ff, 105 C, 1.98 V (313 uW). The specification's 250 uW limit applies at typical only.
 
@@ -166,7 +166,7 @@ Standby current of the whole macro, from the standby runs of `python3 characteri
 | sf, 1.62 V | 2.57 | 2.67 | 2.79 | ns |
 | fs, 1.62 V | 2.61 | 2.81 | 3.03 | ns |
 
-The access time is the later of a read of 1 and a read of 0 of row 15, from the read wordline at half swing to valid Q (Char, extracted, read_access). These runs were made on a later tree than the CI run, and their extremes (1.40 and 3.48 ns) differ from the CI row's (1.377 and 3.404 ns) by up to 2 %.
+The access time is the later of a read of 1 and a read of 0 of row 15, from the read wordline at half swing to valid Q (Char, extracted, read_access). Their extremes (1.40 and 3.48 ns) equal the CI row's (1.401 and 3.481 ns).
 
 ![Read access time against temperature at the five corners](access_time.png)
 
@@ -178,12 +178,12 @@ Read access time from the access runs of `python3 characterise/run.py` on 2026-1
 |---|---|---|---|---|---|---|
 | Hold SNM, mean minus three sigma of 30 samples | every corner at 1.62 V, -40 and 105 C | 466.8 | 634.5 | at least 200 | mV | CI, schematic cell |
 | Write margin, write bitline voltage that flips the cell, mean minus three sigma of 30 samples | every corner at 1.62 and 1.98 V, -40 and 105 C | 560.5 | 1264.4 | at least 150 | mV | CI, schematic cell |
-| Sense-amplifier input offset, sigma of 30 samples, no trim | every corner | 4.82 | 6.84 | at most 10 | mV | CI, extracted column alone |
-| Sense-amplifier input offset, mean of 30 samples | every corner | -28.7 | -22.3 | -15 to 15 | mV | CI, extracted column alone |
-| VREF away from its level at the second of two reads 20 ns apart, 5 kOhm source | every corner | 3.62 | 4.68 | at most 2 | mV | CI, extracted |
+| Sense-amplifier input offset, sigma of 30 samples, no trim | every corner | 4.91 | 6.98 | at most 10 | mV | CI, extracted column alone |
+| Sense-amplifier input offset, mean of 30 samples | every corner | -6.11 | 0.46 | -15 to 15 | mV | CI, extracted column alone |
+| VREF away from its level at the second of two reads 20 ns apart, 5 kOhm source | every corner | 3.61 | 4.66 | at most 2 | mV | CI, extracted |
 | One cell's read current over the keeper's, RBL at VREF, mean minus three sigma | every corner | 20.7 | 48.8 | at least 2 | | CI, extracted |
 
-In the CI run of dd041bd the mean sense offset and the VREF recovery missed their limits on the extracted column. Both came from the drawn sense amplifier tile: unequal wiring on its internal nodes for the offset, and coupling from RBL to VREF for the recovery. The mean offset plus six sigmas was 69.7 mV at ff, inside the 75 mV read margin that the replica timing leaves, and every whole-macro read back in CI was right at every corner (512 of 512 bits). Commit e12e918 then added a metal ballast on one internal node of the tile, and on the tree after it the 30 samples at ff below have a mean of 0.5 mV and a sigma of 6.98 mV. Every Char figure of this datasheet except setup and hold comes from that later column. The CI figures at every corner will follow from the next whole CI run.
+The VREF recovery misses its limit on the extracted column at every corner, because of coupling from RBL to VREF in the drawn sense amplifier tile (the attempts are recorded with the design's failure notes). Until it is mended, a second read 20 ns after the first sees VREF up to 4.7 mV low, which the 75 mV read margin absorbs, and every whole-macro read back in CI was right at every corner (512 of 512 bits). A metal ballast on one internal node of the tile centres the mean sense offset, which was -22 to -29 mV before it.
 
 ![Hold butterfly of 30 samples at the worst corner](hold_butterfly.png)
 
@@ -195,15 +195,15 @@ Input offset of 30 mismatch samples of the sense amplifier in the extracted colu
 
 ### Output timing from the model
 
-The timed SystemVerilog model (`doc/model.md`) composes CLK to Q from block runs at each corner, and its read access time agrees with the transistors' within 1.1 % at every corner. Its figures (Source: model, Icarus, parameters from `model_check` runs on 2026-12-25 on commits 66007ff and e12e918):
+The timed SystemVerilog model (`doc/model.md`) composes CLK to Q from block runs at each corner, and its read access time agrees with the transistors' within 1.1 % at every corner. Its figures (Source: model, Icarus, parameters from the `model_check` runs of the CI run of ed696e6):
 
 | Parameter | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| CLK rising to valid Q | 2.594 | 3.744 | 2.117 | 3.355 | 3.126 | ns |
-| CLK rising to the first change of Q (output hold) | 2.354 | 3.433 | 1.879 | 3.017 | 2.857 | ns |
+| CLK rising to valid Q | 2.652 | 3.838 | 2.176 | 3.428 | 3.196 | ns |
+| CLK rising to the first change of Q (output hold) | 2.413 | 3.527 | 1.937 | 3.090 | 2.928 | ns |
 | Standby leakage per bit | 0.019 | 0.015 | 0.410 | 0.647 | 0.015 | nA |
 
-At the temperature ends of the slow and fast corners the window is wider: `model_check` at ss, 105 C gives valid Q 4.194 ns after CLK, and at ff, -40 C the first change of Q 1.630 ns after CLK (`signoff sim signoff/jervale.toml model_check --corner ss --at temp=105` and `--corner ff --at temp=-40`, 2026-12-25, commit f52dda8's circuits). A register that samples Q must therefore do so at least 4.194 ns after CLK rising, and Q keeps its old value for at least 1.630 ns after CLK rising. The self-test bench and the flow's SDC use these two figures. The whole-macro transistor run at ss, -40 C, 1.62 V in the timing table (4.02 ns from CLK to the last Q at half swing) is later than the model's 3.744 ns, and the two are not yet reconciled, so a user should allow for the larger. The model's leakage per bit sums the blocks separately and is not the whole-macro figure of the standby table.
+At the temperature ends of the slow and fast corners the window is wider: `model_check` at ss, 105 C gives valid Q 4.194 ns after CLK, and at ff, -40 C the first change of Q 1.630 ns after CLK (`signoff sim signoff/jervale.toml model_check --corner ss --at temp=105` and `--corner ff --at temp=-40`, 2026-12-25, with the circuits of commit e64e370, which the CI run keeps). A register that samples Q must therefore do so at least 4.194 ns after CLK rising, and Q keeps its old value for at least 1.630 ns after CLK rising. The self-test bench and the flow's SDC use these two figures. The whole-macro transistor run at ss, -40 C, 1.62 V in the timing table (4.02 ns from CLK to the last Q at half swing) is 0.18 ns later than the model's 3.838 ns there. The model's block run now carries all 16 row drivers on the wordline enables, which closed about a third of the gap, and the rest is not yet traced, so a user should allow for the larger figure. The model's leakage per bit sums the blocks separately and is not the whole-macro figure of the standby table.
 
 ## Layout
 

@@ -85,17 +85,17 @@ The bench writes the parameter file, runs `benches/model_check/model_tb.sv` with
 
 ## Results
 
-Each row is one run of `signoff sim signoff/jervale.toml model_check --corner X` on 2026-12-25, with the model and its bench added to the tree of commit 66007ff (the sf and fs runs to e12e918, whose circuits and layout are the same). Run minutes are wall clock on a machine shared with other runs. The model figures come from the model in Icarus. The transistor figure is the read path with the two extracted columns and the schematic periphery, at the corner's own temperature and supply.
+Each row is the `model_check` run at one corner in the whole CI run (`.ci/run` on a clean clone of commit ed696e6, 2026-12-25). The model figures come from the model in Icarus. The transistor figure is the read path with the two extracted columns and the schematic periphery, at the corner's own temperature and supply. Run minutes are from the run's log.
 
 | Corner | Model access (ns) | Transistor access (ns) | Error (%) | Model CLK to Q (ns) | Model Q hold (ns) | Model leakage (nA/bit) | Run (min) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 2.174 | 2.163 | 0.53 | 2.594 | 2.354 | 0.019 | 2.5 |
-| ss, 1.62 V, -40 C | 3.088 | 3.069 | 0.61 | 3.744 | 3.433 | 0.015 | 1.5 |
-| ff, 1.98 V, 105 C | 1.764 | 1.747 | 0.97 | 2.117 | 1.879 | 0.410 | 2.2 |
-| sf (fast NMOS, slow PMOS), 1.62 V, 105 C | 2.819 | 2.789 | 1.07 | 3.355 | 3.017 | 0.647 | 2.5 |
-| fs (slow NMOS, fast PMOS), 1.62 V, -40 C | 2.623 | 2.612 | 0.40 | 3.126 | 2.857 | 0.015 | 3.5 |
+| tt, 1.80 V, 27 C | 2.174 | 2.163 | 0.53 | 2.652 | 2.413 | 0.019 | 2.6 |
+| ss, 1.62 V, -40 C | 3.089 | 3.069 | 0.64 | 3.838 | 3.527 | 0.015 | 1.5 |
+| ff, 1.98 V, 105 C | 1.764 | 1.747 | 0.97 | 2.176 | 1.937 | 0.410 | 2.7 |
+| sf (fast NMOS, slow PMOS), 1.62 V, 105 C | 2.819 | 2.789 | 1.07 | 3.428 | 3.090 | 0.647 | 2.6 |
+| fs (slow NMOS, fast PMOS), 1.62 V, -40 C | 2.624 | 2.612 | 0.44 | 3.196 | 2.928 | 0.015 | 3.9 |
 
-The earliest Q change over the five corners is 1.879 ns after CLK (ff), and the valid Q time spans 2.117 ns (ff) to 3.744 ns (ss). The leakage sum is highest at sf and 105 C, where the fast NMOS leak most, and it stays under the 3 nA limit of the row `model_leakage`. The ss run here is at -40 C only, so it does not show the 3.40 ns that the `read_access` row finds at ss and 105 C.
+The leakage sum is highest at sf and 105 C, where the fast NMOS leak most, and it stays under the 3 nA limit of the row `model_leakage`. CI runs each corner at its own temperature only. At the other temperature ends, `signoff sim signoff/jervale.toml model_check --corner ss --at temp=105` gives valid Q 4.194 ns after CLK (access error 0.19 %), and `--corner ff --at temp=-40` gives the first change of Q 1.630 ns after CLK (access error 1.25 %), both on 2026-12-25 with the circuits of this run. Those two runs set the window that the self-test bench and the flow's SDC use.
 
 The parameters of the tt run above are typed into `tests/cases/model_typical.params`.
 
