@@ -4,11 +4,13 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "characterise" / "results"
 RECORD = ROOT / "doc" / "characterisation.md"
+LIMITS = ROOT / "signoff" / "jervale.limits.toml"
 
 CORNERS = {
     "tt": "typical NMOS and PMOS (tt)",
@@ -17,7 +19,18 @@ CORNERS = {
     "sf": "fast NMOS, slow PMOS (kit sf)",
     "fs": "slow NMOS, fast PMOS (kit fs)",
 }
-OWN = {"tt": (27, 1.8), "ss": (-40, 1.62), "ff": (105, 1.98), "sf": (105, 1.62), "fs": (-40, 1.62)}
+
+
+def corner_conditions():
+    """Temperature and supply of each corner, as the specification's limits give them."""
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if {corner["name"] for corner in corners} != set(CORNERS):
+        raise SystemExit(f"{LIMITS} does not hold the corners {', '.join(CORNERS)}")
+    return {corner["name"]: (corner["temp"], corner["vdd"]) for corner in corners}
+
+
+OWN = corner_conditions()
 MACRO = "extracted column with the other blocks as schematics"
 NETLISTS = {
     "setup_hold": "schematic control block, decoder, wordline and write drivers, with four cells and a replica stand-in",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from characterise.record import describe_tree  # noqa: E402
+from characterise.record import OWN, describe_tree  # noqa: E402
 
 CONFIG = "characterise/jervale_characterise.toml"
 RESULTS = ROOT / "characterise" / "results"
@@ -75,7 +75,7 @@ def simulate(args, bench, corner, at, name):
 
 def conditions(corner, **at):
     """Temperature and supply of a run: the corner's own unless overridden."""
-    own = {"tt": (27, 1.8), "ss": (-40, 1.62), "ff": (105, 1.98), "sf": (105, 1.62), "fs": (-40, 1.62)}[corner]
+    own = OWN[corner]
     return {"temp": at.get("temp", own[0]), "vdd": at.get("vdd", own[1])}
 
 
