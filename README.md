@@ -67,7 +67,16 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 Run: whole CI (.ci/run) on a clean clone of commit ed696e6 with an empty HOME, 2026-12-25, 8 cores, 31.3 minutes, SIGNOFF PASS for signoff/jervale_column.toml and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
-The drawn column passes its own configuration, `signoff/jervale_column.toml`: zero DRC errors in KLayout and Magic, an LVS match, and a read of a 1 and a 0 through its own precharge and sense amplifier at every corner. In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.1 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Two rows are still missed, `sae_to_q` and `vref_recovery`, after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending` with the other open items, so the run ends SIGNOFF OPEN and nothing is signed off yet.
+The drawn column passes its own configuration, `signoff/jervale_column.toml`: zero DRC errors in KLayout and Magic, an LVS match, and a read of a 1 and a 0 through its own precharge and sense amplifier at every corner. In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.1 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Two rows are still missed, `sae_to_q` and `vref_recovery`, after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
+
+## Known limitations
+
+These findings fail no row and are not mended yet.
+
+- A column reading 0 still discharges RBL most of the way to ground, because RWL ends only after the SAE latch and the row driver switch. Ending RWL sooner in `jervale_ctrl` would cut bitline energy.
+- Restoring both write bitlines high in every precharge costs about 14 uW at tt. Leaving them at the last data would change the precharge state of the architecture, and it is not decided.
+- The sense amplifier tile is two column pitches wide (7.2 um), so an array of columns needs its amplifiers in two rows, and a column mirrored in x would join its Q to its neighbour's. Only one column is drawn.
+- The model's CLK to valid Q at ss, -40 C is 3.838 ns against 4.02 ns from the whole macro on transistors (`doc/characterisation.md`). Carrying all 16 row drivers on the enables closed a third of the gap, and the rest is not traced. The row `model_agreement` judges access from RWL, which agrees within 1.1 %.
 
 ## Pins
 
