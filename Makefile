@@ -30,14 +30,14 @@ benches/%_stimulus.inc: measure/march.py FORCE
 benches/vref_recovery.sp benches/macro_standby.sp: benches/gen_decks.py measure/vref_recovery.py FORCE
 	$(PYTHON) benches/gen_decks.py $(basename $(notdir $@)) $@
 
-# the drawn column, never committed
-layout: build/gds/jervale_column.gds
+# every drawn tile and assembly, written under build/gds and never committed
+LAYOUT_SCRIPTS := $(wildcard layout/jervale_column.py layout/rowtile.py layout/wcol.py layout/replica.py layout/jervale_core.py)
 
-build/gds/jervale_column.gds: FORCE
-	$(LAYOUT_PYTHON) layout/jervale_column.py
+layout: FORCE
+	@for script in $(LAYOUT_SCRIPTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
 
 # whole macro, march at typical
-sim: build
+sim: build layout
 	$(SIGNOFF) sim $(CONFIG) macro_rw --corner tt
 
 test-unit:
