@@ -3,9 +3,11 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/jervale.toml
-COLUMN_CONFIG := signoff/jervale_column.toml
+# each drawn tile checked on its own: DRC, LVS, its own row and its planted fault
+TILE_CONFIGS := signoff/jervale_column.toml signoff/jervale_rowtile.toml
 
 GENERATED := cells/jervale_macro.spice \
+	cells/jervale_core.spice \
 	cells/jervale_array.spice \
 	benches/macro_rw_stimulus.inc \
 	benches/macro_power_stimulus.inc \
@@ -21,7 +23,7 @@ FORCE:
 
 build: $(GENERATED)
 
-cells/jervale_macro.spice cells/jervale_array.spice: cells/gen_macro.py FORCE
+cells/jervale_macro.spice cells/jervale_core.spice cells/jervale_array.spice: cells/gen_macro.py FORCE
 	$(PYTHON) cells/gen_macro.py $@
 
 benches/%_stimulus.inc: measure/march.py FORCE
@@ -31,7 +33,7 @@ benches/vref_recovery.sp benches/macro_standby.sp: benches/gen_decks.py measure/
 	$(PYTHON) benches/gen_decks.py $(basename $(notdir $@)) $@
 
 # every drawn tile and assembly, written under build/gds and never committed
-LAYOUT_SCRIPTS := $(wildcard layout/jervale_column.py layout/rowtile.py layout/wcol.py layout/replica.py layout/jervale_core.py)
+LAYOUT_SCRIPTS := layout/jervale_column.py layout/rowtile.py $(wildcard layout/wcol.py layout/replica.py layout/jervale_core.py)
 
 layout: FORCE
 	@for script in $(LAYOUT_SCRIPTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
@@ -46,7 +48,7 @@ test-unit:
 signoff: build layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(COLUMN_CONFIG)
+	@for config in $(TILE_CONFIGS); do echo "$(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 check-generated: build

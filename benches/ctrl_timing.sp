@@ -38,41 +38,41 @@ RD14 DES D14 1k
 RD15 DOS D15 1k
 
 * blocks
-XCTRL CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE_RAW WLOFF AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WE_P WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl
-XDEC AL0 AL1 AL2 AL3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VDD VSS jervale_decoder
-XROW0 SEL0 WWLEN RWLEN WWL0 RWL0 VDD VSS jervale_wldrv
-XROW1 SEL1 WWLEN RWLEN WWL1 RWL1 VDD VSS jervale_wldrv
-XROW2 SEL2 WWLEN RWLEN WWL2 RWL2 VDD VSS jervale_wldrv
-XROW3 SEL3 WWLEN RWLEN WWL3 RWL3 VDD VSS jervale_wldrv
-XROW4 SEL4 WWLEN RWLEN WWL4 RWL4 VDD VSS jervale_wldrv
-XROW5 SEL5 WWLEN RWLEN WWL5 RWL5 VDD VSS jervale_wldrv
-XROW6 SEL6 WWLEN RWLEN WWL6 RWL6 VDD VSS jervale_wldrv
-XROW7 SEL7 WWLEN RWLEN WWL7 RWL7 VDD VSS jervale_wldrv
-XROW8 SEL8 WWLEN RWLEN WWL8 RWL8 VDD VSS jervale_wldrv
-XROW9 SEL9 WWLEN RWLEN WWL9 RWL9 VDD VSS jervale_wldrv
-XROW10 SEL10 WWLEN RWLEN WWL10 RWL10 VDD VSS jervale_wldrv
-XROW11 SEL11 WWLEN RWLEN WWL11 RWL11 VDD VSS jervale_wldrv
-XROW12 SEL12 WWLEN RWLEN WWL12 RWL12 VDD VSS jervale_wldrv
-XROW13 SEL13 WWLEN RWLEN WWL13 RWL13 VDD VSS jervale_wldrv
-XROW14 SEL14 WWLEN RWLEN WWL14 RWL14 VDD VSS jervale_wldrv
-XROW15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD VSS jervale_wldrv
+XCTRL CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3 PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl
+XDEC AL0 AL1 AL2 AL3 PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VDD VSS jervale_decoder
+XROW0 PL0 PH0 WWLEN RWLEN WWL0 RWL0 VDD VSS jervale_rowtile
+XROW1 PL1 PH0 WWLEN RWLEN WWL1 RWL1 VDD VSS jervale_rowtile
+XROW2 PL2 PH0 WWLEN RWLEN WWL2 RWL2 VDD VSS jervale_rowtile
+XROW3 PL3 PH0 WWLEN RWLEN WWL3 RWL3 VDD VSS jervale_rowtile
+XROW4 PL0 PH1 WWLEN RWLEN WWL4 RWL4 VDD VSS jervale_rowtile
+XROW5 PL1 PH1 WWLEN RWLEN WWL5 RWL5 VDD VSS jervale_rowtile
+XROW6 PL2 PH1 WWLEN RWLEN WWL6 RWL6 VDD VSS jervale_rowtile
+XROW7 PL3 PH1 WWLEN RWLEN WWL7 RWL7 VDD VSS jervale_rowtile
+XROW8 PL0 PH2 WWLEN RWLEN WWL8 RWL8 VDD VSS jervale_rowtile
+XROW9 PL1 PH2 WWLEN RWLEN WWL9 RWL9 VDD VSS jervale_rowtile
+XROW10 PL2 PH2 WWLEN RWLEN WWL10 RWL10 VDD VSS jervale_rowtile
+XROW11 PL3 PH2 WWLEN RWLEN WWL11 RWL11 VDD VSS jervale_rowtile
+XROW12 PL0 PH3 WWLEN RWLEN WWL12 RWL12 VDD VSS jervale_rowtile
+XROW13 PL1 PH3 WWLEN RWLEN WWL13 RWL13 VDD VSS jervale_rowtile
+XROW14 PL2 PH3 WWLEN RWLEN WWL14 RWL14 VDD VSS jervale_rowtile
+XROW15 PL3 PH3 WWLEN RWLEN WWL15 RWL15 VDD VSS jervale_rowtile
 XDUMMY WWLEN RWLEN WLOFF VDD VSS jervale_dummywl
-XWD0 DL0 WE_P WBL0 WBLB0 VDD VSS jervale_wdrv
-XWD1 DL1 WE_P WBL1 WBLB1 VDD VSS jervale_wdrv
-XWD2 DL2 WE_P WBL2 WBLB2 VDD VSS jervale_wdrv
-XWD3 DL3 WE_P WBL3 WBLB3 VDD VSS jervale_wdrv
-XWD4 DL4 WE_P WBL4 WBLB4 VDD VSS jervale_wdrv
-XWD5 DL5 WE_P WBL5 WBLB5 VDD VSS jervale_wdrv
-XWD6 DL6 WE_P WBL6 WBLB6 VDD VSS jervale_wdrv
-XWD7 DL7 WE_P WBL7 WBLB7 VDD VSS jervale_wdrv
-XWD8 DL8 WE_P WBL8 WBLB8 VDD VSS jervale_wdrv
-XWD9 DL9 WE_P WBL9 WBLB9 VDD VSS jervale_wdrv
-XWD10 DL10 WE_P WBL10 WBLB10 VDD VSS jervale_wdrv
-XWD11 DL11 WE_P WBL11 WBLB11 VDD VSS jervale_wdrv
-XWD12 DL12 WE_P WBL12 WBLB12 VDD VSS jervale_wdrv
-XWD13 DL13 WE_P WBL13 WBLB13 VDD VSS jervale_wdrv
-XWD14 DL14 WE_P WBL14 WBLB14 VDD VSS jervale_wdrv
-XWD15 DL15 WE_P WBL15 WBLB15 VDD VSS jervale_wdrv
+XWD0 D0 PRED PREDB WE_P WBL0 WBLB0 VDD VSS jervale_wcol
+XWD1 D1 PRED PREDB WE_P WBL1 WBLB1 VDD VSS jervale_wcol
+XWD2 D2 PRED PREDB WE_P WBL2 WBLB2 VDD VSS jervale_wcol
+XWD3 D3 PRED PREDB WE_P WBL3 WBLB3 VDD VSS jervale_wcol
+XWD4 D4 PRED PREDB WE_P WBL4 WBLB4 VDD VSS jervale_wcol
+XWD5 D5 PRED PREDB WE_P WBL5 WBLB5 VDD VSS jervale_wcol
+XWD6 D6 PRED PREDB WE_P WBL6 WBLB6 VDD VSS jervale_wcol
+XWD7 D7 PRED PREDB WE_P WBL7 WBLB7 VDD VSS jervale_wcol
+XWD8 D8 PRED PREDB WE_P WBL8 WBLB8 VDD VSS jervale_wcol
+XWD9 D9 PRED PREDB WE_P WBL9 WBLB9 VDD VSS jervale_wcol
+XWD10 D10 PRED PREDB WE_P WBL10 WBLB10 VDD VSS jervale_wcol
+XWD11 D11 PRED PREDB WE_P WBL11 WBLB11 VDD VSS jervale_wcol
+XWD12 D12 PRED PREDB WE_P WBL12 WBLB12 VDD VSS jervale_wcol
+XWD13 D13 PRED PREDB WE_P WBL13 WBLB13 VDD VSS jervale_wcol
+XWD14 D14 PRED PREDB WE_P WBL14 WBLB14 VDD VSS jervale_wcol
+XWD15 D15 PRED PREDB WE_P WBL15 WBLB15 VDD VSS jervale_wcol
 
 * wordline loads, 17 cells and 68 um of wire a row
 XLWA0 VSS WWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86
@@ -227,11 +227,11 @@ XRN2 SAE_RAW REPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 
 .tran 10p 89n
 .control
-save vdd clk sae rwld sae_raw wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 xc0r0.q xc0r1.q xc1r0.q xc1r1.q
+save vdd clk sae rwld sae_raw wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 al0 al1 al2 al3 xwd0.dl xwd1.dl xwd2.dl xwd3.dl xwd4.dl xwd5.dl xwd6.dl xwd7.dl xwd8.dl xwd9.dl xwd10.dl xwd11.dl xwd12.dl xwd13.dl xwd14.dl xwd15.dl xc0r0.q xc0r1.q xc1r0.q xc1r1.q
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ctrl_timing.dat v(vdd) v(clk) v(sae) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11) v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wblb0) v(wblb1) v(wblb2) v(wblb3) v(wblb4) v(wblb5) v(wblb6) v(wblb7) v(wblb8) v(wblb9) v(wblb10) v(wblb11) v(wblb12) v(wblb13) v(wblb14) v(wblb15) v(al0) v(al1) v(al2) v(al3) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(dl8) v(dl9) v(dl10) v(dl11) v(dl12) v(dl13) v(dl14) v(dl15)
+wrdata ctrl_timing.dat v(vdd) v(clk) v(sae) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11) v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wblb0) v(wblb1) v(wblb2) v(wblb3) v(wblb4) v(wblb5) v(wblb6) v(wblb7) v(wblb8) v(wblb9) v(wblb10) v(wblb11) v(wblb12) v(wblb13) v(wblb14) v(wblb15) v(al0) v(al1) v(al2) v(al3) v(xwd0.dl) v(xwd1.dl) v(xwd2.dl) v(xwd3.dl) v(xwd4.dl) v(xwd5.dl) v(xwd6.dl) v(xwd7.dl) v(xwd8.dl) v(xwd9.dl) v(xwd10.dl) v(xwd11.dl) v(xwd12.dl) v(xwd13.dl) v(xwd14.dl) v(xwd15.dl)
 
 * stored values at the end, 1 0 0 1 expected in q00 q01 q10 q11 (column, row)
 meas tran q00 find v(xc0r0.q) at=88n

@@ -29,17 +29,26 @@ def header(title, name):
     ]
 
 
+def body(text, name):
+    """The lines of a typed level between its port list and its .ends."""
+    lines = text.splitlines()
+    return lines[lines.index("") + 1:lines.index(f".ends {name}")]
+
+
 def macro_body(array_supply="VDD"):
-    """The body of jervale_macro, as cells/gen_macro.py types it, at the deck's top level.
+    """The bodies of jervale_macro and jervale_core, as cells/gen_macro.py types them, at the deck's top level.
 
     signoff renames the inner nets of the drawn column for .ic only where the column is
-    instantiated at the top level, so the macro's instances are placed there. The columns
-    and the replica may get a supply of their own.
+    instantiated at the top level, so the macro's and the core's instances are placed there.
+    The macro joins the core's two write pulse lines into WE_P. The columns and the replica
+    may get a supply of their own.
     """
-    lines = gen_macro.macro().splitlines()
-    body = lines[lines.index("") + 1:lines.index(".ends jervale_macro")]
+    core = [line.replace("WE_P0", "WE_P").replace("WE_P1", "WE_P") for line in body(gen_macro.core(), "jervale_core")]
     placed = []
-    for line in body:
+    lines = body(gen_macro.macro(), "jervale_macro")
+    start = next(index for index, line in enumerate(lines) if line.startswith("Xcore "))
+    end = next(index for index in range(start, len(lines)) if lines[index].endswith(" jervale_core"))
+    for line in lines[:start] + core + lines[end + 1:]:
         words = ["0" if word == "VSS" else word for word in line.split(" ")]
         if words[-1] in ("jervale_column", "jervale_replica"):
             words[-3] = array_supply

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Supply power of the whole macro at tt, split by block group.
 
-    python3 benches/power_split.py OUTDIR
+    python3 benches/power_split.py OUTDIR [NETLIST ...]
 
 Builds a deck from cells/ and the macro_power stimulus, gives each block group
 of jervale_macro its own supply, runs ngspice on one thread and prints each
 group's average power over the window that macro_power uses. This is a design
-aid outside sign-off, so it loads the PDK's combined library itself.
+aid outside sign-off, so it loads the PDK's combined library itself. Each
+NETLIST (an extraction from `signoff extract`, or a variant of a block) takes the
+place of the file of the same name in cells/.
 """
 
 import os
@@ -19,25 +21,40 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 import march  # noqa: E402
 
-GROUPS = {"Xctrl": "ctrl", "Xdec": "decoder", "Xwl": "wldrv", "Xdwl": "dummywl",
-          "Xwd": "wdrv", "Xcol": "columns", "Xrep": "replica"}
+MACRO_GROUPS = {"Xctrl": "ctrl", "Xdec": "decoder", "Xdwl": "dummywl"}
+CORE_GROUPS = {"Xrow": "rowtiles", "Xwcol": "wcol", "Xcol": "columns", "Xrep": "replica"}
+GROUPS = {**MACRO_GROUPS, **CORE_GROUPS}
 
 # the window of macro_power: from the third CLK rising to the last
 START_NS = march.edge_ns(2)
 STOP_NS = march.edge_ns(len(march.alternating()))
 
 
-def split_macro(text):
-    """The macro with one supply port for each block group after VSS."""
-    supplies = " ".join(f"VDD_{name.upper()}" for name in GROUPS.values())
+def supplies(groups):
+    return " ".join(f"VDD_{name.upper()}" for name in groups.values())
+
+
+def split_level(text, groups, passed=None):
+    """A typed level with one supply port for each block group after VSS.
+
+    Its instances of the groups move to their group's supply; the instance of
+    the level below, named by passed, hands that level's supplies on.
+    """
+    own = dict(groups)
+    if passed:
+        own[passed[0]] = None
+    everything = {**groups, **(passed[1] if passed else {})}
     if "+ VREF VDD VSS\n" not in text:
-        raise ValueError("the macro's port list does not end in VREF VDD VSS")
-    text = text.replace("+ VREF VDD VSS\n", f"+ VREF VDD VSS {supplies}\n", 1)
+        raise ValueError("the level's port list does not end in VREF VDD VSS")
+    text = text.replace("+ VREF VDD VSS\n", f"+ VREF VDD VSS {supplies(everything)}\n", 1)
     blocks = re.split(r"\n(?=X)", text)
     for index, block in enumerate(blocks):
-        for prefix, name in GROUPS.items():
+        for prefix, name in own.items():
             if re.match(rf"{prefix}\d*\s", block):
-                blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD_{name.upper()} VSS \1", block)
+                if name is None:
+                    blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD VSS {supplies(passed[1])} \1", block)
+                else:
+                    blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD_{name.upper()} VSS \1", block)
                 break
     left = [block.split()[0] for block in blocks if block.startswith("X") and " VDD VSS jervale_" in block]
     if left:
@@ -45,13 +62,36 @@ def split_macro(text):
     return "\n".join(blocks)
 
 
-def deck():
+def split_macro(text):
+    """The macro with one supply port for each block group after VSS, the core's groups handed on."""
+    return split_level(text, MACRO_GROUPS, ("Xcore", CORE_GROUPS))
+
+
+def split_core(text):
+    return split_level(text, CORE_GROUPS)
+
+
+def netlists(replacements=()):
+    """The files of cells/, each replaced by the netlist of the same name where one is given."""
+    chosen = {path.name: path for path in sorted((ROOT / "cells").glob("jervale_*.spice"))}
+    for path in map(pathlib.Path, replacements):
+        if path.name not in chosen:
+            raise ValueError(f"{path} replaces no file of cells/")
+        if not path.is_file():
+            raise ValueError(f"{path} is not a file")
+        chosen[path.name] = path
+    return chosen
+
+
+def deck(replacements=()):
     library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = ["* whole macro, supply split by block group", f".lib {library} tt", ".temp 27", ".param vdd=1.8"]
-    for path in sorted((ROOT / "cells").glob("jervale_*.spice")):
-        if path.name != "jervale_macro.spice":
+    chosen = netlists(replacements)
+    for name, path in chosen.items():
+        if name not in ("jervale_macro.spice", "jervale_core.spice"):
             lines.append(path.read_text())
-    lines.append(split_macro((ROOT / "cells/jervale_macro.spice").read_text()))
+    lines.append(split_core(chosen["jervale_core.spice"].read_text()))
+    lines.append(split_macro(chosen["jervale_macro.spice"].read_text()))
     lines.append((ROOT / "benches/macro_power_stimulus.inc").read_text())
     lines.append("Vdd VDD 0 {vdd}")
     lines += [f"V{name} VDD_{name.upper()} 0 {{vdd}}" for name in GROUPS.values()]
@@ -71,11 +111,11 @@ def deck():
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) < 2:
         raise SystemExit(__doc__.strip())
     folder = pathlib.Path(argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "split.sp").write_text(deck())
+    (folder / "split.sp").write_text(deck(argv[2:]))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "split.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))

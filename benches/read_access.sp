@@ -16,31 +16,14 @@ Ra0 A0 VDD 1k
 Ra1 A1 VDD 1k
 Ra2 A2 VDD 1k
 Ra3 A3 VDD 1k
-Rd0 D0 0 1k
-Rd1 D1 0 1k
-Rd2 D2 0 1k
-Rd3 D3 0 1k
-Rd4 D4 0 1k
-Rd5 D5 0 1k
-Rd6 D6 0 1k
-Rd7 D7 0 1k
-Rd8 D8 0 1k
-Rd9 D9 0 1k
-Rd10 D10 0 1k
-Rd11 D11 0 1k
-Rd12 D12 0 1k
-Rd13 D13 0 1k
-Rd14 D14 0 1k
-Rd15 D15 0 1k
 
-Xctrl CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE_RAW WLOFF
-+ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
+Xctrl CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3
++ PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
 Xwlend WWLEN RWLEN WLOFF VDD 0 jervale_dummywl
 
-* row 15 driver with its select settled, as the decoder leaves it in precharge
+* row 15 tile with both predecode lines settled high, as the decoder leaves them in precharge
 Rsel SEL15 VDD 1k
-Xrow15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD 0 jervale_wldrv
+Xrow15 SEL15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD 0 jervale_rowtile
 
 * the rest of row 15: 14 more columns, gates and wire
 Xload0 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell

@@ -27,7 +27,7 @@ TESTS = {
 
 COLUMNS = ["time", "v(vdd)", "v(clk)", "v(we)", "v(a0)", "v(a1)", "v(d0)", "v(d1)",
            "v(al0)", "v(al1)", "v(al2)", "v(al3)", "v(we_p)", "v(wwlen)", "v(rwlen)"] + \
-          [f"v(dl{bit})" for bit in range(16)]
+          [f"v(xwd{bit}.dl)" for bit in range(16)]
 
 
 class Waves:
@@ -114,8 +114,8 @@ def judge(table):
     """{test: (captured right, pin-to-CLK offset in ns)} for one run."""
     waves = Waves(table)
     address = (["v(a0)", "v(a1)"], [["v(al0)", "v(al2)"], ["v(al1)", "v(al3)"]])
-    data = (["v(d0)", "v(d1)"], [[f"v(dl{bit})" for bit in range(0, 16, 2)],
-                                 [f"v(dl{bit})" for bit in range(1, 16, 2)]])
+    data = (["v(d0)", "v(d1)"], [[f"v(xwd{bit}.dl)" for bit in range(0, 16, 2)],
+                                 [f"v(xwd{bit}.dl)" for bit in range(1, 16, 2)]])
 
     # cycle 1 must catch the new value, cycle 2 the old one
     first_after = waves.windows[0][0] + 4.5e-9

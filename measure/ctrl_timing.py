@@ -70,7 +70,7 @@ def measure(table):
     write_lines = group(table, r"v\(wwl\d+\)")
     read_lines = group(table, r"v\(rwl\d+\)")
     bitlines = group(table, r"v\(wblb?\d+\)")
-    latches = group(table, r"v\((al|dl)\d+\)")
+    latches = group(table, r"v\((al\d+|dl\d+|xwd\d+\.dl)\)")
     for kind, found in (("wwl", write_lines), ("rwl", read_lines), ("wbl", bitlines), ("al/dl", latches)):
         if not found:
             raise DataError(f"the table has no {kind} columns")

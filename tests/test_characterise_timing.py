@@ -60,7 +60,7 @@ def model(su_a=2.0, su_d=2.0, su_we=2.0, ho_a=1.0, ho_d=1.0, ho_we=1.0, setup=0.
     table["v(al0)"] = table["v(al2)"] = latch(pins["a0"])
     table["v(al1)"] = table["v(al3)"] = latch(pins["a1"])
     for bit in range(16):
-        table[f"v(dl{bit})"] = latch(pins["d0"] if bit % 2 == 0 else pins["d1"])
+        table[f"v(xwd{bit}.dl)"] = latch(pins["d0"] if bit % 2 == 0 else pins["d1"])
 
     # Enables follow the latched WE all through the cycle, as the gates in
     # the control block do, so a late change cuts or starts a pulse.
@@ -103,7 +103,7 @@ def test_change_after_clk_counts_as_negative_setup():
 
 def test_missing_column_fails(tmp_path):
     table = model()
-    del table["v(dl7)"]
+    del table["v(xwd7.dl)"]
     names = list(table)
     path = tmp_path / input_timing.DATA
     path.write_text(" ".join(names) + "\n" + "\n".join(

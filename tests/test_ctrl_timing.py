@@ -87,6 +87,12 @@ def test_latch_moving_before_wordline_low_is_negative():
     assert figures["wl_low_margin_ns"] == pytest.approx(10.41 - 14.09, abs=1e-3)
 
 
+def test_write_column_latch_counts_as_a_latch_output():
+    signals = {"wwl0": pulse(11.0, 14.0), "xwd3.dl": pulse(10.4), "rwl0": pulse(30.7, 31.6)}
+    figures = ctrl_timing.measure(table(**signals))
+    assert figures["wl_low_margin_ns"] == pytest.approx(10.41 - 14.09, abs=1e-3)
+
+
 def test_bitline_falling_is_not_a_rise():
     # WBL0 falls during the pulse and stays low: no rise, so only the latch event counts
     figures = ctrl_timing.measure(table(wwl0=pulse(11.0, 14.0), wbl0=pulse(start_high=True, down=11.2),

@@ -15,49 +15,32 @@ Ra0 A0 VDD 1k
 Ra1 A1 VDD 1k
 Ra2 A2 VDD 1k
 Ra3 A3 VDD 1k
-Rd0 D0 0 1k
-Rd1 D1 0 1k
-Rd2 D2 0 1k
-Rd3 D3 0 1k
-Rd4 D4 0 1k
-Rd5 D5 0 1k
-Rd6 D6 0 1k
-Rd7 D7 0 1k
-Rd8 D8 0 1k
-Rd9 D9 0 1k
-Rd10 D10 0 1k
-Rd11 D11 0 1k
-Rd12 D12 0 1k
-Rd13 D13 0 1k
-Rd14 D14 0 1k
-Rd15 D15 0 1k
 
-Xctrl CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE_RAW WLOFF
-+ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
+Xctrl CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3
++ PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
 Xwlend WWLEN RWLEN WLOFF VDD 0 jervale_dummywl
 
-* row 15 driver with its select settled, as the decoder leaves it in precharge
+* row 15 tile with both predecode lines settled high, as the decoder leaves them in precharge
 Rsel SEL15 VDD 1k
-Xrow15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD 0 jervale_wldrv
+Xrow15 SEL15 SEL15 WWLEN RWLEN WWL15 RWL15 VDD 0 jervale_rowtile
 
-* the other 15 row drivers load the enables, their selects low
+* the other 15 row tiles load the enables, their predecode lines low
 Rsel_off SELOFF 0 1k
-Xrow0 SELOFF WWLEN RWLEN WWL0 RWL0 VDD 0 jervale_wldrv
-Xrow1 SELOFF WWLEN RWLEN WWL1 RWL1 VDD 0 jervale_wldrv
-Xrow2 SELOFF WWLEN RWLEN WWL2 RWL2 VDD 0 jervale_wldrv
-Xrow3 SELOFF WWLEN RWLEN WWL3 RWL3 VDD 0 jervale_wldrv
-Xrow4 SELOFF WWLEN RWLEN WWL4 RWL4 VDD 0 jervale_wldrv
-Xrow5 SELOFF WWLEN RWLEN WWL5 RWL5 VDD 0 jervale_wldrv
-Xrow6 SELOFF WWLEN RWLEN WWL6 RWL6 VDD 0 jervale_wldrv
-Xrow7 SELOFF WWLEN RWLEN WWL7 RWL7 VDD 0 jervale_wldrv
-Xrow8 SELOFF WWLEN RWLEN WWL8 RWL8 VDD 0 jervale_wldrv
-Xrow9 SELOFF WWLEN RWLEN WWL9 RWL9 VDD 0 jervale_wldrv
-Xrow10 SELOFF WWLEN RWLEN WWL10 RWL10 VDD 0 jervale_wldrv
-Xrow11 SELOFF WWLEN RWLEN WWL11 RWL11 VDD 0 jervale_wldrv
-Xrow12 SELOFF WWLEN RWLEN WWL12 RWL12 VDD 0 jervale_wldrv
-Xrow13 SELOFF WWLEN RWLEN WWL13 RWL13 VDD 0 jervale_wldrv
-Xrow14 SELOFF WWLEN RWLEN WWL14 RWL14 VDD 0 jervale_wldrv
+Xrow0 SELOFF SELOFF WWLEN RWLEN WWL0 RWL0 VDD 0 jervale_rowtile
+Xrow1 SELOFF SELOFF WWLEN RWLEN WWL1 RWL1 VDD 0 jervale_rowtile
+Xrow2 SELOFF SELOFF WWLEN RWLEN WWL2 RWL2 VDD 0 jervale_rowtile
+Xrow3 SELOFF SELOFF WWLEN RWLEN WWL3 RWL3 VDD 0 jervale_rowtile
+Xrow4 SELOFF SELOFF WWLEN RWLEN WWL4 RWL4 VDD 0 jervale_rowtile
+Xrow5 SELOFF SELOFF WWLEN RWLEN WWL5 RWL5 VDD 0 jervale_rowtile
+Xrow6 SELOFF SELOFF WWLEN RWLEN WWL6 RWL6 VDD 0 jervale_rowtile
+Xrow7 SELOFF SELOFF WWLEN RWLEN WWL7 RWL7 VDD 0 jervale_rowtile
+Xrow8 SELOFF SELOFF WWLEN RWLEN WWL8 RWL8 VDD 0 jervale_rowtile
+Xrow9 SELOFF SELOFF WWLEN RWLEN WWL9 RWL9 VDD 0 jervale_rowtile
+Xrow10 SELOFF SELOFF WWLEN RWLEN WWL10 RWL10 VDD 0 jervale_rowtile
+Xrow11 SELOFF SELOFF WWLEN RWLEN WWL11 RWL11 VDD 0 jervale_rowtile
+Xrow12 SELOFF SELOFF WWLEN RWLEN WWL12 RWL12 VDD 0 jervale_rowtile
+Xrow13 SELOFF SELOFF WWLEN RWLEN WWL13 RWL13 VDD 0 jervale_rowtile
+Xrow14 SELOFF SELOFF WWLEN RWLEN WWL14 RWL14 VDD 0 jervale_rowtile
 
 * row 15 across all 16 columns, gates and wire
 Xload0 WWL15 RWL15 VDD VDD rbl_load VDD 0 jervale_bitcell
