@@ -1,5 +1,4 @@
 Jervale standby leakage of 16 columns and the replica, both data states
-.include ../cells/jervale_replica.spice
 .include ../cells/jervale_array.spice
 
 * array supplies, one for each data state

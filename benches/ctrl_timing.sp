@@ -38,7 +38,7 @@ RD14 DES D14 1k
 RD15 DOS D15 1k
 
 * blocks
-XCTRL CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3 PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl
+XCTRL CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3 PRED PREDB WDEN WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl
 XDEC AL0 AL1 AL2 AL3 PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VDD VSS jervale_decoder
 XROW0 PL0 PH0 WWLEN RWLEN WWL0 RWL0 VDD VSS jervale_rowtile
 XROW1 PL1 PH0 WWLEN RWLEN WWL1 RWL1 VDD VSS jervale_rowtile
@@ -57,22 +57,22 @@ XROW13 PL1 PH3 WWLEN RWLEN WWL13 RWL13 VDD VSS jervale_rowtile
 XROW14 PL2 PH3 WWLEN RWLEN WWL14 RWL14 VDD VSS jervale_rowtile
 XROW15 PL3 PH3 WWLEN RWLEN WWL15 RWL15 VDD VSS jervale_rowtile
 XDUMMY WWLEN RWLEN WLOFF VDD VSS jervale_dummywl
-XWD0 D0 PRED PREDB WE_P WBL0 WBLB0 VDD VSS jervale_wcol
-XWD1 D1 PRED PREDB WE_P WBL1 WBLB1 VDD VSS jervale_wcol
-XWD2 D2 PRED PREDB WE_P WBL2 WBLB2 VDD VSS jervale_wcol
-XWD3 D3 PRED PREDB WE_P WBL3 WBLB3 VDD VSS jervale_wcol
-XWD4 D4 PRED PREDB WE_P WBL4 WBLB4 VDD VSS jervale_wcol
-XWD5 D5 PRED PREDB WE_P WBL5 WBLB5 VDD VSS jervale_wcol
-XWD6 D6 PRED PREDB WE_P WBL6 WBLB6 VDD VSS jervale_wcol
-XWD7 D7 PRED PREDB WE_P WBL7 WBLB7 VDD VSS jervale_wcol
-XWD8 D8 PRED PREDB WE_P WBL8 WBLB8 VDD VSS jervale_wcol
-XWD9 D9 PRED PREDB WE_P WBL9 WBLB9 VDD VSS jervale_wcol
-XWD10 D10 PRED PREDB WE_P WBL10 WBLB10 VDD VSS jervale_wcol
-XWD11 D11 PRED PREDB WE_P WBL11 WBLB11 VDD VSS jervale_wcol
-XWD12 D12 PRED PREDB WE_P WBL12 WBLB12 VDD VSS jervale_wcol
-XWD13 D13 PRED PREDB WE_P WBL13 WBLB13 VDD VSS jervale_wcol
-XWD14 D14 PRED PREDB WE_P WBL14 WBLB14 VDD VSS jervale_wcol
-XWD15 D15 PRED PREDB WE_P WBL15 WBLB15 VDD VSS jervale_wcol
+XWD0 D0 PRED PREDB WDEN WBL0 WBLB0 VDD VSS jervale_wcol
+XWD1 D1 PRED PREDB WDEN WBL1 WBLB1 VDD VSS jervale_wcol
+XWD2 D2 PRED PREDB WDEN WBL2 WBLB2 VDD VSS jervale_wcol
+XWD3 D3 PRED PREDB WDEN WBL3 WBLB3 VDD VSS jervale_wcol
+XWD4 D4 PRED PREDB WDEN WBL4 WBLB4 VDD VSS jervale_wcol
+XWD5 D5 PRED PREDB WDEN WBL5 WBLB5 VDD VSS jervale_wcol
+XWD6 D6 PRED PREDB WDEN WBL6 WBLB6 VDD VSS jervale_wcol
+XWD7 D7 PRED PREDB WDEN WBL7 WBLB7 VDD VSS jervale_wcol
+XWD8 D8 PRED PREDB WDEN WBL8 WBLB8 VDD VSS jervale_wcol
+XWD9 D9 PRED PREDB WDEN WBL9 WBLB9 VDD VSS jervale_wcol
+XWD10 D10 PRED PREDB WDEN WBL10 WBLB10 VDD VSS jervale_wcol
+XWD11 D11 PRED PREDB WDEN WBL11 WBLB11 VDD VSS jervale_wcol
+XWD12 D12 PRED PREDB WDEN WBL12 WBLB12 VDD VSS jervale_wcol
+XWD13 D13 PRED PREDB WDEN WBL13 WBLB13 VDD VSS jervale_wcol
+XWD14 D14 PRED PREDB WDEN WBL14 WBLB14 VDD VSS jervale_wcol
+XWD15 D15 PRED PREDB WDEN WBL15 WBLB15 VDD VSS jervale_wcol
 
 * wordline loads, 17 cells and 68 um of wire a row
 XLWA0 VSS WWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.071 as=2.071 pd=14.86 ps=14.86

@@ -1,5 +1,4 @@
 Jervale macro, supply power for alternating reads and writes at 50 MHz
-.include ../cells/jervale_replica.spice
 .include ../cells/jervale_core.spice
 .include ../cells/jervale_macro.spice
 .include macro_power_stimulus.inc

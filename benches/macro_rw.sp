@@ -1,5 +1,4 @@
 Jervale macro, checkerboard march in 64 cycles
-.include ../cells/jervale_replica.spice
 .include ../cells/jervale_core.spice
 .include ../cells/jervale_macro.spice
 .include macro_rw_stimulus.inc

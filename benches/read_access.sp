@@ -1,5 +1,4 @@
 Jervale read access of row 15, both stored values, through the row driver and SAE latch
-.include ../cells/jervale_replica.spice
 
 * supply and reference
 Vdd VDD 0 {vdd}
@@ -18,7 +17,7 @@ Ra2 A2 VDD 1k
 Ra3 A3 VDD 1k
 
 Xctrl CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3
-+ PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
++ PRED PREDB WDEN WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl
 Xwlend WWLEN RWLEN WLOFF VDD 0 jervale_dummywl
 
 * row 15 tile with both predecode lines settled high, as the decoder leaves them in precharge

@@ -49,7 +49,7 @@ def array():
 def core_ports():
     return [
         f"{bus('PL', 4)} {bus('PH', 4)} WWLEN RWLEN RWLD PCHB SAE SAE_RAW",
-        "WE_P0 WE_P1 PRED PREDB",
+        "WDEN0 WDEN1 PRED PREDB",
         bus('D', BITS),
         bus('Q', BITS),
         "VREF VDD VSS",
@@ -69,8 +69,8 @@ def core():
     ]
     lines += [f"Xrow{r} PL{r % 4} PH{r // 4} WWLEN RWLEN WWL{r} RWL{r} VDD VSS jervale_rowtile"
               for r in range(WORDS)]
-    lines += ["", "* write row, one write pulse line a byte"]
-    lines += [f"Xwcol{c} D{c} PRED PREDB WE_P{c // 8} WBL{c} WBLB{c} VDD VSS jervale_wcol"
+    lines += ["", "* write row, one write driver enable a byte"]
+    lines += [f"Xwcol{c} D{c} PRED PREDB WDEN{c // 8} WBL{c} WBLB{c} VDD VSS jervale_wcol"
               for c in range(BITS)]
     lines += [""] + columns_and_replica()
     lines += [".ends jervale_core", ""]
@@ -89,7 +89,7 @@ def macro():
         "* control",
         f"Xctrl CLK WE {bus('A', 4)}",
         f"+ SAE_RAW WLOFF {bus('AL', 4)}",
-        "+ PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl",
+        "+ PRED PREDB WDEN WWLEN RWLEN RWLD PCHB SAE VDD VSS jervale_ctrl",
         "",
         "* predecoders",
         f"Xdec {bus('AL', 4)} {bus('PL', 4)} {bus('PH', 4)} VDD VSS jervale_decoder",
@@ -97,9 +97,9 @@ def macro():
         "* dummy wordline at the far end, gives WLOFF",
         "Xdwl WWLEN RWLEN WLOFF VDD VSS jervale_dummywl",
         "",
-        "* array core, both write pulse lines joined here",
+        "* array core, both write driver enables joined here",
         f"Xcore {bus('PL', 4)} {bus('PH', 4)} WWLEN RWLEN RWLD PCHB SAE SAE_RAW",
-        "+ WE_P WE_P PRED PREDB",
+        "+ WDEN WDEN PRED PREDB",
         f"+ {bus('D', BITS)}",
         f"+ {bus('Q', BITS)}",
         "+ VREF VDD VSS jervale_core",

@@ -1,10 +1,10 @@
 * jervale_ctrl: input latches, phase timing, write pulse and SAE latch
-.subckt jervale_ctrl CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3 PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VDD VSS
+.subckt jervale_ctrl CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3 PRED PREDB WDEN WWLEN RWLEN RWLD PCHB SAE VDD VSS
 
 * phase clock
 * Precharge starts only when CLK is low and WLOFF is high, so a wordline still
 * falling after CLK falls holds every bitline. The latches wait for WE_P low as well,
-* so DL never changes under an enabled write driver.
+* so DL and WDEN change only once every wordline is low.
 XMCBP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ CLK copy for the enable gates
 XMCBN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ CLK copy for the enable gates
 XMCIP CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two enable gates
@@ -109,15 +109,22 @@ CAL2 AL2 VSS 4f $ wire estimate: 20 um met1 to the decoder at 0.2 fF/um
 CAL3 AL3 VSS 4f $ wire estimate: 20 um met1 to the decoder at 0.2 fF/um
 
 * write enable
-XMWBP WELB WEL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ one NAND input
-XMWBN WELB WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+XMWBP WELB WEL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ one NAND input and the WDEN buffer
+XMWBN WELB WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ one NAND input and the WDEN buffer
 XMEPN1 WEPB PCHB EPX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair drives the WE_P buffer
 XMEPN2 EPX WEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair drives the WE_P buffer
 XMEPP1 WEPB PCHB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives the WE_P buffer
 XMEPP2 WEPB WEL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ drives the WE_P buffer
-XMEDP WE_P WEPB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 write drivers, about 90 fF
-XMEDN WE_P WEPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 write drivers, about 90 fF
-CWEP WE_P VSS 33f $ wire estimate: 107 um up to the write row and 58 um along 16 write drivers at 0.2 fF/um
+XMEDP WE_P WEPB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ four latch clock gates
+XMEDN WE_P WEPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ four latch clock gates
+
+* write driver enable
+* WDEN follows the latched WE, so the write drivers take a write's data in the
+* precharge phase before it, once WLOFF reports every wordline low, and leave the
+* bitlines at the last data through reads instead of restoring both high.
+XMDEP WDEN WELB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 driver feet and 165 um
+XMDEN WDEN WELB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 driver feet and 165 um
+CWDEN WDEN VSS 33f $ wire estimate: 107 um up to the write row and 58 um along 16 write drivers at 0.2 fF/um
 
 * write pulse start
 XMSN1 SB PCHB SX1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series three
@@ -168,14 +175,14 @@ XMRDP RWLEN RWLENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16 as=1
 XMRDN RWLEN RWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 18 driver gates and 42 um
 CRWLEN RWLEN VSS 8.5f $ wire estimate: 42.5 um met1 along 17 row drivers at 0.2 fF/um
 
-* replica wordline, built as a row read driver
+* replica wordline, a row read driver with a stronger enable foot and output
 XMLN1 RWLDB VDD LX VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as a row read driver
-XMLN2 LX RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ same as a row read driver
+XMLN2 LX RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as wide as XMLN1, RWLD leads the rows
 XMLP1 RWLDB VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as a row read driver
 XMLP2 RWLDB RWLEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as a row read driver
-XMLDP RWLD RWLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same as a row read driver
-XMLDN RWLD RWLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ same as a row read driver
-CRWLD RWLD VSS 8.5f $ wire estimate: 42.5 um met1 up the replica column at 0.2 fF/um
+XMLDP RWLD RWLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice a row driver, for the run to the replica column
+XMLDN RWLD RWLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice a row driver, for the run to the replica column
+CRWLD RWLD VSS 12.4f $ wire estimate: 62 um along the foot of the core to the replica column at 0.2 fF/um
 
 * SAE latch, set by the replica and reset in precharge
 XMQP1 QX PH VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ series pull-up

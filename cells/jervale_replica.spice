@@ -30,28 +30,8 @@ Xdummy1 VDD RWLD VSS VDD RBLR VDD VSS jervale_bitcell
 Xpre RBLR PCHB VDD VSS jervale_rblpre
 Xdetect RBLR SAE_RAW VDD VSS jervale_repinv
 
-* a column's sense amplifier as input load, held in reset
-Xload RBLR VDD VSS LOADQ VDD VSS jervale_sense
-
-* wires
-Crblr RBLR VSS 15.5f  $ the drawn column's RBL wiring, all of its coupling taken to ground (signoff extract of jervale_column)
-Csae_raw SAE_RAW VSS 4f  $ wire estimate: 20 um to the control block at 0.2 fF/um
-Cpchb PCHB VSS 0.8f  $ wire estimate: 4 um across the column at 0.2 fF/um
-Crwld RWLD VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl0 RWL0 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl1 RWL1 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl2 RWL2 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl3 RWL3 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl4 RWL4 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl5 RWL5 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl6 RWL6 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl7 RWL7 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl8 RWL8 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl9 RWL9 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl10 RWL10 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl11 RWL11 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl12 RWL12 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl13 RWL13 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl14 RWL14 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
-Crwl15 RWL15 VSS 0.8f  $ wire estimate: 4 um at 0.2 fF/um
+* RBLR carries the gate of a sense amplifier's input device, as a data column's RBL does. In reset
+* its drain (DL) and source (TAIL) are both held at VDD, so it is drawn as one 2.5/1.0 NMOS with
+* drain and source on VDD in place of the whole amplifier, which would not fit the 3.6 um column.
+XMLOAD VDD RBLR VDD VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1.0 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ XMIL of jervale_sense
 .ends

@@ -1,5 +1,5 @@
 * jervale_wcol: write column, data latch and write driver under one column
-.subckt jervale_wcol D PRED PREDB WE_P WBL WBLB VDD VSS
+.subckt jervale_wcol D PRED PREDB WDEN WBL WBLB VDD VSS
 
 * data latch, open while PRED is high
 * The input inverter ahead of the transmission gate holds the old value one gate
@@ -16,5 +16,5 @@ XMDOP DL DX VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 
 XMDON DL DX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
 * write driver
-Xdrv DL WE_P WBL WBLB VDD VSS jervale_wdrv
+Xdrv DL WDEN WBL WBLB VDD VSS jervale_wdrv
 .ends

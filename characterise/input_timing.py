@@ -26,7 +26,7 @@ TESTS = {
 }
 
 COLUMNS = ["time", "v(vdd)", "v(clk)", "v(we)", "v(a0)", "v(a1)", "v(d0)", "v(d1)",
-           "v(al0)", "v(al1)", "v(al2)", "v(al3)", "v(we_p)", "v(wwlen)", "v(rwlen)"] + \
+           "v(al0)", "v(al1)", "v(al2)", "v(al3)", "v(xctrl.we_p)", "v(wwlen)", "v(rwlen)"] + \
           [f"v(xwd{bit}.dl)" for bit in range(16)]
 
 
@@ -107,7 +107,7 @@ def reads(waves, cycle):
     rise, fall = waves.windows[cycle]
     start, _ = waves.pulse("v(rwlen)", cycle)
     return (start is not None and waves.stays("v(wwlen)", False, rise, fall)
-            and waves.stays("v(we_p)", False, rise, fall))
+            and waves.stays("v(xctrl.we_p)", False, rise, fall))
 
 
 def judge(table):

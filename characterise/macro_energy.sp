@@ -1,5 +1,4 @@
 Jervale macro, supply current of each cycle over alternating writes and reads at 50 MHz
-.include ../cells/jervale_replica.spice
 .include ../cells/jervale_core.spice
 .include ../cells/jervale_macro.spice
 .include ../benches/macro_power_stimulus.inc

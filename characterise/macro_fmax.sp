@@ -1,5 +1,4 @@
 Jervale macro, opposite data written and read back at a shortened clock period
-.include ../cells/jervale_replica.spice
 .include ../cells/jervale_core.spice
 .include ../cells/jervale_macro.spice
 

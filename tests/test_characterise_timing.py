@@ -65,11 +65,11 @@ def model(su_a=2.0, su_d=2.0, su_we=2.0, ho_a=1.0, ho_d=1.0, ho_we=1.0, setup=0.
     # Enables follow the latched WE all through the cycle, as the gates in
     # the control block do, so a late change cuts or starts a pulse.
     writing = latch(pins["we"]) > VDD / 2
-    table["v(wwlen)"], table["v(rwlen)"], table["v(we_p)"] = (np.zeros_like(time) for _ in range(3))
+    table["v(wwlen)"], table["v(rwlen)"], table["v(xctrl.we_p)"] = (np.zeros_like(time) for _ in range(3))
     for rise in RISES:
         table["v(wwlen)"][(time > rise + 0.5) & (time < rise + 3.5) & writing] = VDD
         table["v(rwlen)"][(time > rise + 0.5) & (time < rise + 2.0) & ~writing] = VDD
-        table["v(we_p)"][(time > rise + 0.4) & (time < rise + 10.5) & writing] = VDD
+        table["v(xctrl.we_p)"][(time > rise + 0.4) & (time < rise + 10.5) & writing] = VDD
     for name in input_timing.COLUMNS[1:]:
         assert name in table, name
     return table

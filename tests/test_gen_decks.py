@@ -31,7 +31,7 @@ def test_array_has_its_own_supply():
     deck = gen_decks.macro_standby()
     assert "+ WBL15 WBLB15 RBL15 PCHB SAE VREF Q15 VDD_ARRAY 0 jervale_column" in deck
     assert "+ RWLD PCHB SAE_RAW VDD_ARRAY 0 jervale_replica" in deck
-    assert "WE_P WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl" in deck
+    assert "WDEN WWLEN RWLEN RWLD PCHB SAE VDD 0 jervale_ctrl" in deck
     assert " VSS" not in deck
 
 

@@ -58,7 +58,7 @@ Rd13 D13 0 1k
 Rd14 D14 0 1k
 Rd15 D15 0 1k
 Xctrl CLK WE A0 A1 A2 A3 SAE_RAW WLOFF AL0 AL1 AL2 AL3
-+ PRED PREDB WE_P WWLEN RWLEN RWLD PCHB SAE VPER 0 jervale_ctrl
++ PRED PREDB WDEN WWLEN RWLEN RWLD PCHB SAE VPER 0 jervale_ctrl
 Xdec AL0 AL1 AL2 AL3 PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VPER 0 jervale_decoder
 Xdwl WWLEN RWLEN WLOFF VPER 0 jervale_dummywl
 Xrow0 PL0 PH0 WWLEN RWLEN WWL0 RWL0 VPER 0 jervale_rowtile
@@ -77,22 +77,22 @@ Xrow12 PL0 PH3 WWLEN RWLEN WWL12 RWL12 VPER 0 jervale_rowtile
 Xrow13 PL1 PH3 WWLEN RWLEN WWL13 RWL13 VPER 0 jervale_rowtile
 Xrow14 PL2 PH3 WWLEN RWLEN WWL14 RWL14 VPER 0 jervale_rowtile
 Xrow15 PL3 PH3 WWLEN RWLEN WWL15 RWL15 VPER 0 jervale_rowtile
-Xwcol0 D0 PRED PREDB WE_P WBL0 WBLB0 VPER 0 jervale_wcol
-Xwcol1 D1 PRED PREDB WE_P WBL1 WBLB1 VPER 0 jervale_wcol
-Xwcol2 D2 PRED PREDB WE_P WBL2 WBLB2 VPER 0 jervale_wcol
-Xwcol3 D3 PRED PREDB WE_P WBL3 WBLB3 VPER 0 jervale_wcol
-Xwcol4 D4 PRED PREDB WE_P WBL4 WBLB4 VPER 0 jervale_wcol
-Xwcol5 D5 PRED PREDB WE_P WBL5 WBLB5 VPER 0 jervale_wcol
-Xwcol6 D6 PRED PREDB WE_P WBL6 WBLB6 VPER 0 jervale_wcol
-Xwcol7 D7 PRED PREDB WE_P WBL7 WBLB7 VPER 0 jervale_wcol
-Xwcol8 D8 PRED PREDB WE_P WBL8 WBLB8 VPER 0 jervale_wcol
-Xwcol9 D9 PRED PREDB WE_P WBL9 WBLB9 VPER 0 jervale_wcol
-Xwcol10 D10 PRED PREDB WE_P WBL10 WBLB10 VPER 0 jervale_wcol
-Xwcol11 D11 PRED PREDB WE_P WBL11 WBLB11 VPER 0 jervale_wcol
-Xwcol12 D12 PRED PREDB WE_P WBL12 WBLB12 VPER 0 jervale_wcol
-Xwcol13 D13 PRED PREDB WE_P WBL13 WBLB13 VPER 0 jervale_wcol
-Xwcol14 D14 PRED PREDB WE_P WBL14 WBLB14 VPER 0 jervale_wcol
-Xwcol15 D15 PRED PREDB WE_P WBL15 WBLB15 VPER 0 jervale_wcol
+Xwcol0 D0 PRED PREDB WDEN WBL0 WBLB0 VPER 0 jervale_wcol
+Xwcol1 D1 PRED PREDB WDEN WBL1 WBLB1 VPER 0 jervale_wcol
+Xwcol2 D2 PRED PREDB WDEN WBL2 WBLB2 VPER 0 jervale_wcol
+Xwcol3 D3 PRED PREDB WDEN WBL3 WBLB3 VPER 0 jervale_wcol
+Xwcol4 D4 PRED PREDB WDEN WBL4 WBLB4 VPER 0 jervale_wcol
+Xwcol5 D5 PRED PREDB WDEN WBL5 WBLB5 VPER 0 jervale_wcol
+Xwcol6 D6 PRED PREDB WDEN WBL6 WBLB6 VPER 0 jervale_wcol
+Xwcol7 D7 PRED PREDB WDEN WBL7 WBLB7 VPER 0 jervale_wcol
+Xwcol8 D8 PRED PREDB WDEN WBL8 WBLB8 VPER 0 jervale_wcol
+Xwcol9 D9 PRED PREDB WDEN WBL9 WBLB9 VPER 0 jervale_wcol
+Xwcol10 D10 PRED PREDB WDEN WBL10 WBLB10 VPER 0 jervale_wcol
+Xwcol11 D11 PRED PREDB WDEN WBL11 WBLB11 VPER 0 jervale_wcol
+Xwcol12 D12 PRED PREDB WDEN WBL12 WBLB12 VPER 0 jervale_wcol
+Xwcol13 D13 PRED PREDB WDEN WBL13 WBLB13 VPER 0 jervale_wcol
+Xwcol14 D14 PRED PREDB WDEN WBL14 WBLB14 VPER 0 jervale_wcol
+Xwcol15 D15 PRED PREDB WDEN WBL15 WBLB15 VPER 0 jervale_wcol
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
 + v(xsense0.qi)=0 v(xsense0.qib)={vdd} v(xsense1.qi)={vdd} v(xsense1.qib)=0

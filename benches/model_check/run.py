@@ -12,7 +12,6 @@ from measure import read_access  # noqa: E402
 from measure.wrdata import DataError, read_table  # noqa: E402
 
 BENCH = ROOT / "benches" / "model_check"
-REPLICA = ROOT / "cells" / "jervale_replica.spice"
 MODEL = ROOT / "model" / "jervale_macro.sv"
 TESTBENCH = BENCH / "model_tb.sv"
 SENSE_MARGIN_V = read_access.SENSE_MARGIN_MV / 1000
@@ -42,8 +41,7 @@ def map_column_nets(text, flat):
 def write_deck(folder, name, title, body, params, flat):
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {REPLICA}"]
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".param {key}={value:.6g}" for key, value in params.items()]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + map_column_nets(body, flat))
@@ -65,10 +63,9 @@ def block_body(name, vdd):
 
 
 def transistor_body():
-    """benches/read_access.sp with its replica included by absolute path."""
+    """benches/read_access.sp below its title line."""
     lines = (ROOT / "benches" / "read_access.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"\.include\s+\S*jervale_replica\.spice", line, re.I)]
-    return "\n".join(body) + "\n"
+    return "\n".join(lines[1:]) + "\n"
 
 
 def run_model(folder, params_file, vdd):
