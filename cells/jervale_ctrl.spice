@@ -40,9 +40,9 @@ XMPDN2 PRED WLOFFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XMPDN3 PRED WE_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds only
 XMPDN4 PRED WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds only
 XMPEP PREDB PRED VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ closes the latch PMOS gates at CLK rising
-XMPEN PREDB PRED VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 16 latch gates and 165 um
-CPREDB PREDB VSS 33f $ wire estimate: 107 um up to the write row and 58 um along 16 latches at 0.2 fF/um
-CPRED PRED VSS 33f $ wire estimate: 107 um up to the write row and 58 um along 16 latches at 0.2 fF/um
+XMPEN PREDB PRED VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 16 latch gates and 120 um
+CPREDB PREDB VSS 12.4f $ wire estimate: 62 um from the control corner over the row tiles to the write row at 0.2 fF/um; the run along the row is in the write columns
+CPRED PRED VSS 12.4f $ wire estimate: 62 um from the control corner over the row tiles to the write row at 0.2 fF/um; the run along the row is in the write columns
 
 * precharge
 XMPCP PCHB PH VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 17 precharge gates and their run
@@ -122,9 +122,9 @@ XMEDN WE_P WEPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * WDEN follows the latched WE, so the write drivers take a write's data in the
 * precharge phase before it, once WLOFF reports every wordline low, and leave the
 * bitlines at the last data through reads instead of restoring both high.
-XMDEP WDEN WELB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 driver feet and 165 um
-XMDEN WDEN WELB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 driver feet and 165 um
-CWDEN WDEN VSS 33f $ wire estimate: 107 um up to the write row and 58 um along 16 write drivers at 0.2 fF/um
+XMDEP WDEN WELB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 driver feet and 120 um
+XMDEN WDEN WELB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 driver feet and 120 um
+CWDEN WDEN VSS 12.4f $ wire estimate: 62 um from the control corner over the row tiles to the write row at 0.2 fF/um; the run along the row is in the write columns
 
 * write pulse start
 XMSN1 SB PCHB SX1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series three
@@ -160,7 +160,7 @@ XMWWP1 WWLENB S VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29
 XMWWP2 WWLENB DONEB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the enable buffer
 XMWDP WWLEN WWLENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 17 driver gates and 42 um
 XMWDN WWLEN WWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 17 driver gates and 42 um
-CWWLEN WWLEN VSS 8.5f $ wire estimate: 42.5 um met1 along 17 row drivers at 0.2 fF/um
+CWWLEN WWLEN VSS 1f $ wire estimate: 5 um to the first row tile at 0.2 fF/um; the run up the rows is in the row tiles
 
 * read wordline enable, ended by the SAE latch
 XMRN1 RWLENB PCHB RX1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series four
@@ -173,7 +173,7 @@ XMRP3 RWLENB CLKI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.
 XMRP4 RWLENB SAEQB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast end of RWLEN
 XMRDP RWLEN RWLENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 18 driver gates and 42 um
 XMRDN RWLEN RWLENB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 18 driver gates and 42 um
-CRWLEN RWLEN VSS 8.5f $ wire estimate: 42.5 um met1 along 17 row drivers at 0.2 fF/um
+CRWLEN RWLEN VSS 1f $ wire estimate: 5 um to the first row tile at 0.2 fF/um; the run up the rows is in the row tiles
 
 * replica wordline, a row read driver with a stronger enable foot and output
 XMLN1 RWLDB VDD LX VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as a row read driver
@@ -183,6 +183,7 @@ XMLP2 RWLDB RWLEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=
 XMLDP RWLD RWLDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice a row driver, for the run to the replica column
 XMLDN RWLD RWLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice a row driver, for the run to the replica column
 CRWLD RWLD VSS 12.4f $ wire estimate: 62 um along the foot of the core to the replica column at 0.2 fF/um
+CSAE_RAW SAE_RAW VSS 12.4f $ wire estimate: 62 um back from the replica column at 0.2 fF/um
 
 * SAE latch, set by the replica and reset in precharge
 XMQP1 QX PH VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ series pull-up

@@ -29,16 +29,24 @@ XMR5 TAIL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * The OUT-gated NMOS sits at the foot of each stack, where its channel is formed
 * whatever the stored bit. At the top of the stack its gate load followed the
 * last read and gave samples of over 40 mV offset.
-XMAP1 QI OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ nominal threshold, L for standby leakage
+XMAP1 QI OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMBP1, for alike loads on OUTL and OUTR; L for standby leakage
 XMAP2 QI QIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long L, one of the pair leaks in standby
 XMAN1 QI QIB QA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMAN2 QA OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBP1 QIB OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ nominal threshold, L for standby leakage
+XMBP1 QIB OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1.0 um lets QIB rise sooner on a read of 0; L for standby leakage
 XMBP2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long L, one of the pair leaks in standby
 XMBN1 QIB QI QB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBN2 QB OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output buffer, Q follows QI
-XMOP Q QIB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives 10 fF
-XMON Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42  $ drives 10 fF
+* Q gate, a copy of QI's NAND2 that drives the output alone, so a read of 1
+* passes one gate after OUTL
+XMQP1 Q OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives 10 fF, L for standby leakage
+XMQP2 Q QIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds Q only, long L for leakage
+XMQN1 Q QIB QQ VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives 10 fF
+XMQN2 QQ OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives 10 fF
+
+* OUTR carries the same gate load as the Q gate puts on OUTL, as two MOS
+* capacitors. A full copy of the gate burnt crowbar current on every read of 0.
+XMCP VDD OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN VSS OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -10,7 +10,10 @@ first whole-macro run. Rows 14 to 17 come from a reading of the landed
 netlists and of ``read_access`` waveforms at ss, -40 C, 1.62 V on the
 schematic, and rows 18 to 22 from a review of the plan for the drawn column,
 the model and the self-test logic. Rows 23 to 25 were met while the model,
-the self-test bench and the drawn sense tile were built.
+the self-test bench and the drawn sense tile were built. Rows 26 to 30 come
+from a review of the plan for the drawn macro, given the landed netlists,
+layouts and records of commit 281ad10, and row 31 was met while the power
+levers were measured.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +297,75 @@ the self-test bench and the drawn sense tile were built.
        -17 mV. The ballast costs 77 ps of access at ss, 105 C and 1.5 uW.
      - ``sense_offset_mean`` at every corner and at the crossings
        (``doc/crossings.md``).
+   * - 26
+     - ``macro_power`` at tt once every leaf is drawn. The whole-macro benches
+       simulate the typed levels, which join the leaf extractions with ideal
+       nets, so the wires between tiles (WLOFF, the predecode lines, the write
+       driver enable, SAE_RAW, RWLD, each 50 to 110 um) are in no netlist a
+       locked row sees, and at 0.2 fF/um they draw more than the margin.
+     - serious
+     - Each drawn assembly is listed with its own layout key, so the benches
+       that instantiate it simulate its flat extraction. Until the core is
+       listed, the typed levels keep wire estimates for the nets between
+       tiles (PRED, PREDB and WDEN 165 um each, RWLD 62 um, the predecode
+       lines 47 um).
+     - Not covered yet: the core assembly is not listed in
+       ``signoff/jervale.toml``, so the wires between its tiles are still
+       estimates (``signoff/pending``, ``core_layout``).
+   * - 27
+     - The faults check once the write column is drawn. A patch to the
+       schematic alone stops at LVS, which is no catch, and the sense fault
+       edits a table that the redrawn sense tile replaces.
+     - serious
+     - A circuit fault in a drawn tile patches its schematic and its layout
+       script together. The write column's foot slip no longer draws any
+       current once the bitlines keep the last data (row 31), so the
+       model-moving fault is now a flavour slip in the SAE buffer of the
+       control block, which is still a schematic. The new row tile carries a
+       layout fault of its own.
+     - The faults check of every configuration: ``ctrl_sae_buffer_nominal``
+       (``model_leakage``, 4.0 nA a bit at ff in a scratch run),
+       ``rowtile_rwl_open`` (LVS of ``signoff/jervale_rowtile.toml``),
+       ``sense_quad_gate`` (LVS of ``signoff/jervale_column.toml``).
+   * - 28
+     - ``macro_power`` at tt when the periphery is drawn. The extraction
+       penalty on the blocks still on estimates uses up the 2.78 uW margin:
+       the typed core with its row tiles extracted drew 252.9 uW.
+     - serious
+     - A power table by block with each lever's measured worth, before the
+       tiles are listed (Supply power by block). The write drivers now keep
+       the last data on the latched WE, 15.4 uW less. Ending RWL sooner and a
+       smaller SAE buffer were measured and not taken.
+     - ``supply_power`` at tt on the drawn leaves, and the goal
+       ``supply_power_goal`` (200 uW) printed.
+   * - 29
+     - SAE to Q at ss and 105 C on the extracted column: 2.66 ns after SAE,
+       with three gates after OUTL and long met2 trunks on the latch nodes.
+     - serious
+     - Q is driven by a copy of the output NAND2 on OUTL, and the sense tile
+       is redrawn shorter, with a stage table on an extracted scratch tile
+       before the tile was fixed (Column, section on the sense tile). The
+       1.0 ns row keeps its limit and its record of attempts.
+     - ``read_access.t_sae_to_q_ns`` at every corner, the goal
+       ``access_time_goal`` (3.0 ns) printed.
+   * - 30
+     - The area sum: with today's 219.7 um2 sense tiles the core alone is
+       7,127 um2, and the macro comes to about 9,300 um2.
+     - moderate
+     - Every tile has a size budget that sums to 8,000 um2, and the sense
+       tile's is 157 um2.
+     - The tiles' areas from their configurations
+       (``jervale_rowtile.area_um2``, ``jervale_wcol.area_um2``,
+       ``jervale_replica.area_um2``); the macro's ``area_um2`` comes with its
+       own configuration, not built yet (``signoff/pending``).
+   * - 31
+     - The write bitlines left at the last data with the driver feet still on
+       the write pulse: the bitline that the new data wants high rises inside
+       the write cycle, while the selected write wordline is up.
+     - serious
+     - The feet take the latched WE (WDEN), so the drivers switch to a
+       write's data in the precharge phase before it, after WLOFF, and nothing
+       moves in the write cycle itself.
+     - ``wordlines_low_first`` at every corner: -3.5 to -4.7 ns with the feet
+       on the write pulse, 8.37 ns at worst with WDEN (``ctrl_timing`` run
+       outside CI, Supply power by block).

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jervale_bitcell as bitcell  # noqa: E402
 import precharge  # noqa: E402
 import sense  # noqa: E402
-from tech import BOUNDARY, LABEL, Drawing  # noqa: E402
+from tech import BOUNDARY, LABEL, Drawing, picture  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -49,6 +49,9 @@ def main():
     options = db.SaveLayoutOptions()
     options.add_cell(top.cell_index())
     layout.write(str(GDS / "jervale_column.gds"), options)
+    if "--picture" in sys.argv:
+        box = top.dbbox()
+        picture(GDS / "jervale_column.gds", ROOT / "doc" / "layout_column.png", box.width(), box.height(), 90)
 
 
 if __name__ == "__main__":

@@ -17,8 +17,8 @@ GDS = ROOT / "build" / "gds"
 
 WIDTH = bitcell.WIDTH
 
-# heights of the core's rows, bottom up; the sense rows are being redrawn, so theirs is a parameter
-SENSE_HEIGHT = 21.8
+# heights of the core's rows, bottom up; the sense rows take the sense tile's height (layout/sense.py)
+SENSE_HEIGHT = 21.37
 SENSE_ROWS = 2
 PRECHARGE_Y = SENSE_ROWS * SENSE_HEIGHT
 STACK_Y = snap(PRECHARGE_Y + precharge.HEIGHT)

@@ -10,37 +10,11 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import precharge  # noqa: E402
 from tech import (BOUNDARY, CONTACT, picture, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
-                  MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, TAP, VIA, Drawing, snap, tap)
+                  MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, VIA, Drawing, snap, tap)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 SCHEMATIC = ROOT / "cells" / "jervale_sense.spice"
-
-# device sizes (W, L in um), as in the schematic
-SIZES = {
-    "XMIL": (2.5, 1.0, "nfet_01v8"),
-    "XMIR": (2.5, 1.0, "nfet_01v8"),
-    "XMT": (0.42, 0.5, "nfet_01v8"),
-    "XMNL": (1.0, 0.5, "nfet_01v8"),
-    "XMNR": (1.0, 0.5, "nfet_01v8"),
-    "XMPL": (0.42, 0.25, "pfet_01v8"),
-    "XMPR": (0.42, 0.25, "pfet_01v8"),
-    "XMR1": (0.42, 0.15, "pfet_01v8"),
-    "XMR2": (0.42, 0.15, "pfet_01v8"),
-    "XMR3": (0.42, 0.15, "pfet_01v8"),
-    "XMR4": (0.42, 0.15, "pfet_01v8"),
-    "XMR5": (0.84, 0.15, "pfet_01v8"),
-    "XMAP1": (0.8, 0.25, "pfet_01v8"),
-    "XMAP2": (0.42, 0.5, "pfet_01v8"),
-    "XMAN1": (0.5, 0.15, "nfet_01v8"),
-    "XMAN2": (0.5, 0.15, "nfet_01v8"),
-    "XMBP1": (0.8, 0.25, "pfet_01v8"),
-    "XMBP2": (0.42, 0.5, "pfet_01v8"),
-    "XMBN1": (0.5, 0.15, "nfet_01v8"),
-    "XMBN2": (0.5, 0.15, "nfet_01v8"),
-    "XMOP": (1.5, 0.25, "pfet_01v8"),
-    "XMON": (0.84, 0.15, "nfet_01v8"),
-}
 
 # The input pair is a 2 x 2 quad with a dummy at each end of its rows, 6.7 um across, so the tile
 # spans two column pitches.
@@ -51,17 +25,21 @@ CENTRE = WIDTH / 2
 # (device, gate net). "DUMMY" is a gate with source, drain and gate on VSS, which LVS drops.
 # A device split into fingers appears once a finger, and every finger gets W / fingers.
 FINGERS = {"XMIL": 2, "XMIR": 2, "XMR5": 2}
+# A tap within a row. The output NMOS row sits between two n-well bands, so in a row of tiles no
+# other substrate tap is within the 15 um that latch-up allows (Magic's LU.2).
+ROW_TAP = ["TAP"]
 ROWS = [
-    [["Q", ("XMON", "QIB"), "VSS"]],
-    [["Q", ("XMOP", "QIB"), "VDD"]],
-    [["QI", ("XMAP2", "QIB"), "VDD", ("XMBP2", "QI"), "QIB"]],
-    [["QI", ("XMAP1", "OUTL"), "VDD", ("XMBP1", "OUTR"), "QIB"]],
-    [["VDD", ("XMR1", "SAE"), "OUTL", ("XMPL", "OUTR"), "VDD", ("XMPR", "OUTL"), "OUTR", ("XMR2", "SAE"), "VDD"]],
-    [["DL", ("XMR3", "SAE"), "VDD", ("XMR5", "SAE"), "TAIL", ("XMR5", "SAE"), "VDD", ("XMR4", "SAE"), "DR"]],
-    [["QI", ("XMAN1", "QIB"), "QA", ("XMAN2", "OUTL"), "VSS", ("XMBN2", "OUTR"), "QB", ("XMBN1", "QI"), "QIB"]],
-    [["OUTL", ("XMNL", "OUTR"), "DL"], ["DR", ("XMNR", "OUTL"), "OUTR"]],
-    [["TAIL", ("XMT", "SAE"), "VSS"]],
-    [["VSS", ("DUMMY", "VSS"), "VSS"], ["DR", ("XMIR", "VREF"), "TAIL", ("XMIL", "RBL"), "DL"],
+    [["Q", ("XMQP2", "QIB", "up"), "VDD", ("XMAP2", "QIB", "up"), "QI"],
+     ["QIB", ("XMBP2", "QI", "up"), "VDD"]],
+    [["Q", ("XMQN1", "QIB"), "QQ", ("XMQN2", "OUTL"), "VSS"], ROW_TAP,
+     ["QI", ("XMAN1", "QIB"), "QA", ("XMAN2", "OUTL"), "VSS", ("XMBN2", "OUTR"), "QB", ("XMBN1", "QI"), "QIB"],
+     ["VSS", ("XMCN", "OUTR"), "VSS"]],
+    [["Q", ("XMQP1", "OUTL"), "VDD"], ["QI", ("XMAP1", "OUTL"), "VDD", ("XMBP1", "OUTR"), "QIB"],
+     ["VDD", ("XMCP", "OUTR"), "VDD"]],
+    [["DL", ("XMR3", "SAE"), "VDD", ("XMR1", "SAE"), "OUTL", ("XMPL", "OUTR", "up"), "VDD", ("XMR5", "SAE"), "TAIL",
+      ("XMR5", "SAE"), "VDD", ("XMPR", "OUTL", "up"), "OUTR", ("XMR2", "SAE"), "VDD", ("XMR4", "SAE"), "DR"]],
+    [["OUTL", ("XMNL", "OUTR"), "DL"], ["TAIL", ("XMT", "SAE"), "VSS"], ["DR", ("XMNR", "OUTL"), "OUTR"]],
+    [["VSS", ("DUMMY", "VSS"), "VSS"], ["DR", ("XMIR", "VREF", "up"), "TAIL", ("XMIL", "RBL"), "DL"],
      ["VSS", ("DUMMY", "VSS"), "VSS"]],
     [["VSS", ("DUMMY", "VSS"), "VSS"], ["DL", ("XMIL", "RBL"), "TAIL", ("XMIR", "VREF"), "DR"],
      ["VSS", ("DUMMY", "VSS"), "VSS"]],
@@ -71,11 +49,15 @@ DUMMY = (1.25, 1.0, "nfet_01v8")
 # met2 trunks: fixed by the tile above, and mirrored pairs about the centre line, which keep the
 # two halves of the amplifier alike
 FIXED = {"RBL": precharge.RBL_X, "VDD": precharge.VDD_X, "VSS": precharge.VSS_X}
-MIRRORED = {"DL": 3.3, "OUTL": 2.9, "QI": 1.2}
+MIRRORED = {"DL": 3.3, "OUTL": 2.9, "QI": 1.0}
 PARTNER = {"DL": "DR", "OUTL": "OUTR", "QI": "QIB"}
 for left, right in list(PARTNER.items()):
     PARTNER[right] = left
     MIRRORED[right] = snap(WIDTH - MIRRORED[left])
+# Q leaves at the bottom edge, clear of the RBL, VDD and VSS lines at the top of a tile stacked
+# under this one, whether the stacked tile sits straight under it or one pitch aside.
+MIRRORED["Q"] = 1.4
+BOTTOM = {"Q"}
 # VSS gets a second line mirroring its fixed one, so that the trunks between them see alike
 # neighbours, and other trunks keep out of that band.
 SHIELD = ("VSS", snap(WIDTH - FIXED["VSS"]))
@@ -86,7 +68,12 @@ TWIN = {"SAE"}
 # VREF keeps to the far side from RBL. Beside RBL's line, 2.3 fF of coupling carried the fall of
 # every bitline reading 0 into the reference of all 16 amplifiers.
 APART = {"VREF": snap(WIDTH - 0.3)}
-EDGE = {"VREF": "right", "SAE": "across", "Q": "right"}
+# Lines edge to edge, so that a row of tiles joins by abutment: the net's own level on one side
+# (gate levels below the row, diffusion levels above) of one row, counted from the bottom.
+ACROSS = {"VSS": ("diff", 4), "VDD": ("diff", 2), "SAE": ("gate", 3), "VREF": ("gate", 5)}
+# DL ballast, met2 below DL's lowest via. The latch alone leans toward reading 1 by about 10 mV,
+# and this much more line on DL brings the nominal offset near zero at every corner.
+BALLAST = {"DL": 6.0}
 SHAPE = {}
 
 # spacing of the drawing, um
@@ -100,32 +87,36 @@ STUB_HALF = (0.16, 0.13)  # met1 stub beyond mcon and via, x and y
 TRUNK_SPACE = 0.40
 TRUNK_GRID = [snap(0.3 + 0.1 * k) for k in range(67)]
 SIDE_MARGIN = 0.32  # a row gets taps only where their implant stays this far inside the sides
-TOP_MARGIN = 0.6
+TOP_MARGIN = 0.1
+
+
+DEVICE = re.compile(r"^(XM\w+)((?:\s+\w+){4})\s+sky130_fd_pr__(\w+)\s+(.*)$")
+NUMBER = r"(\d+(?:\.\d+)?)"
 
 
 def schematic_sizes(path=SCHEMATIC):
-    """W, L and flavour of each MOSFET in the schematic."""
+    """W, L and flavour of each MOSFET in the schematic; stops on a line it cannot read"""
     found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("XM"):
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.upper().startswith("XM"):
             continue
-        model = words[5].replace("sky130_fd_pr__", "")
-        size = dict(re.findall(r"(\w+)=([\d.]+)", line))
-        found[words[0]] = (float(size["w"]), float(size["l"]), model)
+        match = DEVICE.match(line.split("$")[0].rstrip())
+        pairs = [(key.lower(), re.fullmatch(NUMBER, value)) for key, value in re.findall(r"(\w+)=(\S*)", match.group(4))] if match else []
+        sizes = dict(pairs)
+        if not match or len(sizes) < len(pairs) or not (sizes.get("w") and sizes.get("l")) or match.group(1) in found:
+            raise SystemExit(f"{path}:{number}: cannot read the size of this device: {line}")
+        w, l = float(sizes["w"].group(1)), float(sizes["l"].group(1))
+        if not (0 < w < 100 and 0 < l < 100) or match.group(3) not in FLAVOURS:
+            raise SystemExit(f"{path}:{number}: size or flavour out of range: {line}")
+        found[match.group(1)] = (w, l, match.group(3))
+    drawn = {item[0] for row in ROWS for chain in row for item in chain if isinstance(item, tuple)} - {"DUMMY"}
+    if set(found) != drawn:
+        raise SystemExit(f"{path}: devices not drawn {sorted(set(found) - drawn)}, "
+                         f"drawn but missing {sorted(drawn - set(found))}")
     return found
 
 
-def check_sizes():
-    """Stops when the table above and the schematic disagree."""
-    drawn = {item[0] for row in ROWS for chain in row for item in chain if isinstance(item, tuple)}
-    drawn.discard("DUMMY")
-    schematic = schematic_sizes()
-    faults = [f"{name}: table {SIZES.get(name)}, schematic {schematic.get(name)}"
-              for name in sorted(set(schematic) | set(SIZES) | drawn)
-              if schematic.get(name) != SIZES.get(name) or name not in drawn]
-    if faults:
-        raise SystemExit("sizes differ from " + str(SCHEMATIC) + ":\n  " + "\n  ".join(faults))
+SIZES = schematic_sizes()
 
 
 def gate_size(device):
@@ -135,12 +126,25 @@ def gate_size(device):
     return w / FINGERS.get(device, 1), l, flavour
 
 
+def region_width(chain, index):
+    """Source or drain region; beside a short gate contacted above the row it is a little longer,
+    so that the gate's rising li clears the contact's li"""
+    if index in (0, len(chain) - 1):
+        return END_REGION
+    short = [item for item in (chain[index - 1], chain[index + 1])
+             if item[2:] == ("up",) and gate_size(item[0])[1] < 0.35]
+    return 0.43 if short else INNER_REGION
+
+
 def chain_size(chain):
     """Width of the diffusion strip, its gate lengths and its common W and flavour"""
+    if chain == ROW_TAP:
+        return TAP_SIDE, TAP_SIDE, None
     gates = [gate_size(item[0]) for item in chain if isinstance(item, tuple)]
     widths, flavours = {g[0] for g in gates}, {g[2] for g in gates}
     assert len(widths) == 1 and len(flavours) == 1, f"chain {chain} mixes widths or flavours"
-    length = 2 * END_REGION + INNER_REGION * (len(gates) - 1) + sum(g[1] for g in gates)
+    length = sum(region_width(chain, index) for index, item in enumerate(chain) if isinstance(item, str))
+    length += sum(g[1] for g in gates)
     return length, widths.pop(), flavours.pop()
 
 
@@ -176,26 +180,38 @@ def draw_row(d, row, bottom, pmos, internal):
     top = bottom + max(s[1] for s in sizes)
     pad_y = bottom - GATE_PAD_OFFSET
     for chain, start, (length, w, flavour) in zip(row, starts, sizes):
+        if chain == ROW_TAP:
+            tap(d, start + TAP_SIDE / 2, bottom + TAP_SIDE / 2, "ntap" if pmos else "ptap")
+            terminals.append(Terminal("VDD" if pmos else "VSS", start + TAP_SIDE / 2, bottom + TAP_SIDE / 2 - 0.165, "diff"))
+            continue
         d.box(DIFF, start, bottom, start + length, bottom + w)
         implant, threshold = FLAVOURS[flavour]
         x = start
         for index, item in enumerate(chain):
             if isinstance(item, tuple):
-                device, net = item
+                device, net = item[:2]
                 l = gate_size(device)[1]
-                d.box(POLY, x, pad_y, x + l, bottom + w + POLY_ENDCAP)
                 centre = x + l / 2
                 half = max(l, CONTACT + 0.1) / 2
-                d.box(POLY, centre - half, pad_y - 0.165, centre + half, pad_y + 0.165)
-                d.square(LICON, centre, pad_y, CONTACT)
-                pads.append(centre)
+                if item[2:] == ("up",):
+                    up_y = bottom + w + GATE_PAD_OFFSET
+                    d.box(POLY, x, bottom - POLY_ENDCAP, x + l, up_y)
+                    d.box(POLY, centre - half, up_y - 0.165, centre + half, up_y + 0.165)
+                    d.square(LICON, centre, up_y, CONTACT)
+                    d.box(NPC, centre - 0.185, up_y - 0.185, centre + 0.185, up_y + 0.185)
+                    terminals.append(Terminal(net, centre, up_y - 0.165, "up"))
+                else:
+                    d.box(POLY, x, pad_y, x + l, bottom + w + POLY_ENDCAP)
+                    d.box(POLY, centre - half, pad_y - 0.165, centre + half, pad_y + 0.165)
+                    d.square(LICON, centre, pad_y, CONTACT)
+                    pads.append(centre)
+                    terminals.append(Terminal(net, centre, pad_y + 0.165, "gate"))
                 if threshold:
                     d.box(threshold, x - LVTN_ENCLOSURE, bottom - LVTN_ENCLOSURE, x + l + LVTN_ENCLOSURE,
                           bottom + w + LVTN_ENCLOSURE)
-                terminals.append(Terminal(net, centre, pad_y + 0.165, "gate"))
                 x += l
                 continue
-            region = END_REGION if index in (0, len(chain) - 1) else INNER_REGION
+            region = region_width(chain, index)
             centre = x + region / 2
             if item not in internal:
                 rows = contact_rows(w)
@@ -208,11 +224,19 @@ def draw_row(d, row, bottom, pmos, internal):
     # An implant this close to the side would stand under its spacing from the neighbour's, so it runs to the edge.
     low, high = left - IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE
     low, high = (0 if low < 0.19 else low), (WIDTH if high > WIDTH - 0.19 else high)
-    d.box(implant, low, bottom - IMPLANT_ENCLOSURE, high, top + IMPLANT_ENCLOSURE)
+    implant_area = db.Region(db.DBox(low, bottom - IMPLANT_ENCLOSURE, high, top + IMPLANT_ENCLOSURE).to_itype(d.layout.dbu))
+    for chain, start in zip(row, starts):
+        if chain == ROW_TAP:
+            inner = TAP_SIDE / 2 + IMPLANT_ENCLOSURE
+            centre = start + TAP_SIDE / 2
+            implant_area -= db.Region(db.DBox(centre - inner, bottom - IMPLANT_ENCLOSURE, centre + inner,
+                                              top + IMPLANT_ENCLOSURE).to_itype(d.layout.dbu))
+    d.cell.shapes(d.layout.layer(*implant)).insert(implant_area)
     for x in taps:
         tap(d, x, bottom + TAP_SIDE / 2, "ntap" if pmos else "ptap")
         terminals.append(Terminal("VDD" if pmos else "VSS", x, bottom + TAP_SIDE / 2 - 0.165, "diff"))
-    d.box(NPC, min(pads) - 0.185, pad_y - 0.185, max(pads) + 0.185, pad_y + 0.185)
+    if pads:
+        d.box(NPC, min(pads) - 0.185, pad_y - 0.185, max(pads) + 0.185, pad_y + 0.185)
     return terminals, top, pad_y
 
 
@@ -220,7 +244,7 @@ def internal_nets():
     """Nets that join two gates of one chain and nothing else need no contact."""
     count = defaultdict(int)
     for row in ROWS:
-        for chain in row:
+        for chain in [chain for chain in row if chain != ROW_TAP]:
             for index, item in enumerate(chain):
                 if isinstance(item, str):
                     count[item] += 1
@@ -234,17 +258,19 @@ def span(net, xs, trunk):
     return min(points) - STUB_HALF[0], max(points) + STUB_HALF[0]
 
 
-def pack_levels(groups, trunks):
+def pack_levels(groups, trunks, alone=(), flip=False):
     """Nets of one row side into met1 levels; nets whose trunk is known share a level where they fit."""
     levels, done = [], set()
-    for net, xs in sorted(groups.items(), key=lambda item: (item[0] not in trunks, item[0])):
+    for net, xs in sorted(groups.items(), key=lambda item: (item[0] not in trunks or item[0] in alone, item[0])):
         if net in done:
             continue
-        if net not in trunks:
+        if net not in trunks or net in alone:
             levels.append({"nets": [net], "spans": [], "shared": False})
             continue
         group = [net] + ([PARTNER[net]] if PARTNER.get(net) in groups else [])
         done.update(group)
+        if flip:
+            group.reverse()
         spans = [span(one, groups[one], trunks[one]) for one in group]
         if len(spans) == 2 and not apart(spans[0], [spans[1]]):
             levels.append({"nets": [group[0]], "spans": [spans[0]], "shared": True, "split": 1})
@@ -258,15 +284,15 @@ def pack_levels(groups, trunks):
         else:
             levels.append({"nets": group, "spans": spans, "shared": True})
 
-    # A pair that crosses takes two levels. They go nearest the row, with another net between
-    # them and an empty level beyond, so that both halves see the same neighbours.
+    # A pair that crosses takes two levels. They go nearest the row with another net between
+    # them, and neighbouring rows take them in turn, so that both halves see alike neighbours.
     firsts = [level for level in levels if level.get("split") == 1]
     seconds = [level for level in levels if level.get("split") == 2]
     rest = [level for level in levels if "split" not in level]
     rest.sort(key=lambda level: level["shared"])
     ordered = []
     for first, second in zip(firsts, seconds):
-        ordered += [first] + ([rest.pop(0)] if rest else []) + [second, {"nets": [], "spans": [], "shared": False}]
+        ordered += [first] + ([rest.pop(0)] if rest else []) + [second]
     return ordered + rest
 
 
@@ -284,10 +310,12 @@ def draw_sense(layout, name="jervale_sense"):
     known[SHIELD[0]].append(SHIELD[1])
 
     # rows, bottom up, each with its gate levels below and its diffusion levels above
-    pmos_rows = [all(FLAVOURS[chain_size(c)[2]][0] == PSDM for c in row) for row in ROWS]
-    y = 0.5
+    pmos_rows = [all(FLAVOURS[chain_size(c)[2]][0] == PSDM for c in row if c != ROW_TAP) for row in ROWS]
+    y = 0.3
     stubs = []  # (net, y, xs)
-    nwell = [None, None]
+    across = {}
+    rising = []
+    wells = []  # (bottom, top) of each run of PMOS rows
     for number, row in enumerate(ROWS):
         # a first drawing, thrown away, gives the gate levels and so the row's bottom
         probe = db.Layout()
@@ -297,15 +325,23 @@ def draw_sense(layout, name="jervale_sense"):
         for t in terminals:
             if t.side == "gate" and t.net not in internal:
                 gates[t.net].append(t.x)
-        gate_levels = pack_levels(gates, known)
+        alone = {net for net, place in ACROSS.items() if place == ("gate", number)}
+        for net in alone:
+            gates.setdefault(net, [])
+        gate_levels = pack_levels(gates, known, alone, flip=number % 2 == 1)
         # The two inputs never take neighbouring levels: a VSS level runs between them, because
         # RBL swings by a volt before SAE and every femtofarad to VREF moves the reference.
+        # Gates of the row below that rise to a level here take the levels furthest from this
+        # row where their li would pass close by another net's gate contact.
+        pads = [t for t in terminals if t.side == "gate"]
+        if any(abs(t.x - pad.x) < 0.34 and t.net != pad.net for t in rising for pad in pads):
+            gate_levels.sort(key=lambda level: any(t.net in level["nets"] for t in rising))
         nets = {net for level in gate_levels for net in level["nets"]}
         if {"RBL", "VREF", "VSS"} <= nets:
-            order = {"VREF": 0, "VSS": 1, "RBL": 2}
+            order = {"RBL": 0, "VSS": 1, "VREF": 2}
             gate_levels.sort(key=lambda level: min((order.get(net, 3) for net in level["nets"]), default=3))
         lowest_pad = y + max(LEVEL * (len(gate_levels) - 1), 0.02)  # li of a lone gate contact reaches 0.08 lower
-        bottom = lowest_pad + GATE_PAD_OFFSET
+        bottom = lowest_pad + GATE_PAD_OFFSET if gate_levels else y - 0.1
         terminals, top, pad_y = draw_row(d, row, bottom, pmos_rows[number], internal)
         for k, level in enumerate(gate_levels):
             level_y = pad_y - LEVEL * k
@@ -313,24 +349,45 @@ def draw_sense(layout, name="jervale_sense"):
                 xs = [t.x for t in terminals if t.side == "gate" and t.net == net]
                 for x in xs:
                     d.box(LI, x - 0.085, min(level_y - 0.085, pad_y - 0.165), x + 0.085, pad_y + 0.165)
+                # gates of the row below whose contact is above their diffusion
+                for t in [t for t in rising if t.net == net]:
+                    d.box(LI, t.x - 0.085, t.y, t.x + 0.085, level_y + 0.085)
+                    near = [x for x in xs if abs(x - t.x) < 0.36]
+                    if near:
+                        # too close for a contact of its own: li joins it to its neighbour's
+                        d.box(LI, min(t.x, near[0]) - 0.085, level_y - 0.085, max(t.x, near[0]) + 0.085, level_y + 0.085)
+                    else:
+                        xs = xs + [t.x]
+                    rising.remove(t)
                 stubs.append((net, level_y, xs))
+                if ACROSS.get(net) == ("gate", number):
+                    across[net] = level_y
+        rising += [t for t in terminals if t.side == "up"]
         diffs = defaultdict(list)
         for t in terminals:
             if t.side == "diff":
                 diffs[t.net].append(t)
-        diff_levels = pack_levels({net: [t.x for t in ts] for net, ts in diffs.items()}, known)
+        alone = {net for net, place in ACROSS.items() if place == ("diff", number)}
+        diff_levels = pack_levels({net: [t.x for t in ts] for net, ts in diffs.items()}, known, alone, flip=number % 2 == 1)
+        # The line across the tile goes furthest from the row, next to the row above's gate levels.
+        diff_levels.sort(key=lambda level: bool(alone & set(level["nets"])))
         for k, level in enumerate(diff_levels):
             level_y = top + LEVEL * k
             for net in level["nets"]:
                 for t in diffs[net]:
                     d.box(LI, t.x - 0.085, t.y, t.x + 0.085, level_y + 0.085)
                 stubs.append((net, level_y, [t.x for t in diffs[net]]))
+                if ACROSS.get(net) == ("diff", number):
+                    across[net] = level_y
         if pmos_rows[number]:
-            nwell[0] = bottom - 0.18 if nwell[0] is None else nwell[0]
-            nwell[1] = top + 0.18
+            if number and pmos_rows[number - 1]:
+                wells[-1] = (wells[-1][0], top + 0.18)
+            else:
+                wells.append((bottom - 0.18, max(top + 0.18, bottom - 0.18 + 0.84)))
         y = top + LEVEL * (len(diff_levels) - 1) + LEVEL
     height = snap(y - LEVEL + 0.13 + TOP_MARGIN)
-    d.box(NWELL, 0, nwell[0], WIDTH, nwell[1])
+    for low, high in wells:
+        d.box(NWELL, 0, low, WIDTH, high)
 
     # trunks: one met2 line a net, placed where it meets no other
     levels_of = defaultdict(list)
@@ -348,7 +405,7 @@ def draw_sense(layout, name="jervale_sense"):
         trunks[net] = [(FIXED[net], low, height)]
     net, x = SHIELD
     ys = [level_y for level_y, _ in levels_of[net]]
-    trunks[net] = [(FIXED[net], min(ys + [reach[0]]), height), (x, reach[0], max(ys + [reach[1]]))]
+    trunks[net] = [(FIXED[net], min(ys + [reach[0]]), height), (x, reach[0], reach[1])]
 
     def free(x, low, high):
         inside = low - 0.46 < reach[1] and reach[0] - 0.46 < high
@@ -363,7 +420,7 @@ def draw_sense(layout, name="jervale_sense"):
         low, high = min(ys), max(ys)
 
         def cost(x):
-            return sum(max(0, min(xs) - x, x - max(xs)) for _, xs in levels_of[net])
+            return sum(max(0, min(xs) - x, x - max(xs)) for _, xs in levels_of[net] if xs)
 
         if net in APART:
             choices = [APART[net]] if free(APART[net], low, high) else []
@@ -376,22 +433,19 @@ def draw_sense(layout, name="jervale_sense"):
         x = min(choices, key=cost)
         trunks[net] = [(x, low, high)] + ([(snap(WIDTH - x), low, high)] if net in TWIN else [])
 
-    # DL ballast. The drawn tile left the VREF side slower and the mean offset near -25 mV, so DL
-    # gets about 2 fF more met2: its line runs down to the output stage, and a second line takes
-    # OUTL's place above OUTL's end. That brings the mean within a few millivolts at every corner.
-    low = snap(max(t[2] for t in trunks["OUTL"]) + 0.46)
-    trunks["DL"].append((MIRRORED["OUTL"], low, trunks["DL"][0][2]))
-    x, _, top = trunks["DL"][0]
-    trunks["DL"][0] = (x, snap(max(t[2] for t in trunks["Q"]) + 0.5), top)
+    for net in BOTTOM:
+        x, low, high = trunks[net][0]
+        trunks[net][0] = (x, 0, high)
+    for net, length in BALLAST.items():
+        x, low, high = trunks[net][0]
+        trunks[net][0] = (x, snap(low - length), high)
 
     # met1 stubs with their mcon and via, met2 trunks
     for net, level_y, xs in stubs:
         lines = [t[0] for t in trunks.get(net, []) if t[1] - 1e-6 <= level_y <= t[2] + 1e-6]
         low, high = span(net, xs, lines)
-        if EDGE.get(net) == "across" and level_y == min(l[0] for l in levels_of[net]):
+        if across.get(net) == level_y:
             low, high = 0, WIDTH
-        if EDGE.get(net) == "right" and level_y == max(l[0] for l in levels_of[net]):
-            high = WIDTH
         d.box(MET1, low, level_y - STUB_HALF[1], high, level_y + STUB_HALF[1])
         for x in xs:
             d.square(MCON, x, level_y, CONTACT)
@@ -416,15 +470,17 @@ def draw_sense(layout, name="jervale_sense"):
     # ports
     for net in FIXED:
         d.label("met2", net, FIXED[net], height - 0.1)
-    for net, where in EDGE.items():
-        ys = [l[0] for l in levels_of[net]]
-        if where == "across":
-            d.label("met1", net, 0.1, min(ys))
-        else:
-            d.label("met1", net, WIDTH - 0.1, max(ys))
+    for net in BOTTOM:
+        d.label("met2", net, trunks[net][0][0], 0.1)
+    if rising:
+        raise SystemExit(f"no level above for the gates of {sorted({t.net for t in rising})}")
+    missing = set(ACROSS) - set(across)
+    if missing:
+        raise SystemExit(f"no edge-to-edge line for {sorted(missing)}")
+    for net, level_y in across.items():
+        d.label("met1", net, 0.1, level_y)
     d.box(BOUNDARY, 0, 0, WIDTH, height)
-    SHAPE.update(height=height, trunks=trunks, stubs=stubs, edges={net: (min if EDGE[net] == "across" else max)(l[0] for l in levels_of[net])
-                                       for net in EDGE})
+    SHAPE.update(height=height, trunks=trunks, stubs=stubs, across=across)
     return cell
 
 
@@ -435,7 +491,6 @@ def sense(layout):
 
 
 def main():
-    check_sizes()
     GDS.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001

@@ -40,13 +40,37 @@ With the PDK's mismatch on 30 copies of each (`benches/sizing/read_current_sprea
 
 The amplifier is a StrongARM latch with a 2.5/1.0 input pair, a 1.0/0.5 latch NMOS pair and 0.42/0.25 latch PMOS devices. One tail (0.42/0.5) turns on with SAE, so the input pair integrates for about 0.3 ns at tt before the latch regenerates. The reset PMOS devices return OUTL, OUTR, DL, DR and TAIL to VDD while SAE is low, which keeps the trip point free of the last read. TAIL is reset as well because, left floating near VDD less a threshold, it passed the fall of every bitline reading 0 through the pair into VREF before SAE (13 mV at tt in `vref_recovery`, schematic). With TAIL held, the same case gives 1.1 mV.
 
-Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB = NAND(OUTR, QI). While SAE is low both OUT nodes are high and the pair holds its bit. A read of 1 pulls OUTL down and raises QI, a read of 0 pulls OUTR down and raises QIB, and Q is an inverter on QIB. The devices have a nominal threshold, because hvt PMOS devices in the old set and reset path turned on only late in the fall of OUTR at ss and at fast NMOS, slow PMOS, both at -40 C. Each PMOS that sits off with a low drain in standby is 0.25 or 0.5 um long, because at 0.15 um such devices took the 16 amplifiers to 2.7 uA at ff, 105 C. The NMOS driven by OUTL or OUTR sits at the foot of its stack, so that its gate load is the same whatever bit is stored.
+Behind the latch, two NAND2 gates hold the result: QI = NAND(OUTL, QIB) and QIB = NAND(OUTR, QI). While SAE is low both OUT nodes are high and the pair holds its bit. Q comes from a third NAND2 with the same inputs as QI's, so it follows QI while the 10 fF output load stays off the latch. A read of 1 pulls OUTL down and raises Q through that one gate. A read of 0 pulls OUTR down, raises QIB, and QIB pulls Q down. OUTR carries two MOS capacitors the size of the Q gate's OUTL devices (1.0/0.25 PMOS, 1.0/0.15 NMOS), so both sides of the latch see the same gate load. A full idle copy of the Q gate did the same but drew crowbar current through its stack on every read of 0 while OUTR fell, 2.8 uW over the macro. The devices have a nominal threshold, because hvt PMOS devices in the old set and reset path turned on only late in the fall of OUTR at ss and at fast NMOS, slow PMOS, both at -40 C. Each PMOS that sits off with a low drain in standby is 0.25 or 0.5 um long, because at 0.15 um such devices took the 16 amplifiers to 2.7 uA at ff, 105 C. The NMOS driven by OUTL or OUTR sits at the foot of its stack, so that its gate load is the same whatever bit is stored.
 
 | Node | Loads |
 |---|---|
-| OUTL, OUTR | the other side of the latch, one NAND2 of the output latch (0.8/0.25 PMOS, 0.5/0.15 NMOS) |
-| QI, QIB | each other, and the Q inverter (1.5/0.25, 0.84/0.15) on QIB |
+| OUTL, OUTR | the other side of the latch, one NAND2 of the output latch (1.0/0.25 PMOS, 0.5/0.15 NMOS), and the Q gate or the two capacitors (1.0/0.25 PMOS, 1.0/0.15 NMOS) |
+| QI, QIB | each other; QIB also the Q gate (0.42/0.5 PMOS, 1.0/0.15 NMOS) |
 | Q | 10 fF in read_access |
+
+### Stage delays
+
+`benches/sizing/sense_stages.sp` fires 16 amplifiers on one SAE edge, all on one VREF fed through 5 kOhm and 130 fF. RBL sits at VDD for a read of 1 and at 0.2 VDD for a read of 0, and Q starts at the opposite value with 10 fF on it. `benches/sizing/run_stages.sh` runs it at ss, 105 C, 1.62 V on the schematic, or on a netlist given as its argument. The extracted rows use the tile extracted alone (`signoff extract` of a scratch configuration that lists the tile's GDS, Magic, capacitance only). Times are from SAE at half swing to each node at half swing, and to Q within 10 % of its rail, which is how read_access takes it. For a read of 0 the falling nodes are DR and OUTR, and QIB rises. In read_access at ss a column reading 0 is at 0.35 to 0.45 VDD when SAE rises, so this bench's read of 0 is a little quicker than the macro's. The energy is the charge that one amplifier draws from VDD over one SAE cycle, times VDD, averaged over a read of 1 and a read of 0. The runs were made on 2026-12-26 between 01:30 and 02:24 UTC.
+
+| Design | Netlist | Read | TAIL (ns) | DL or DR (ns) | OUTL or OUTR (ns) | QIB (ns) | Q half (ns) | Q valid (ns) |
+|---|---|---|---|---|---|---|---|---|
+| Before, 7.20 x 30.51 um tile | schematic | 1 | 0.15 | 0.44 | 0.94 | | 1.61 | 1.74 |
+| | | 0 | 0.13 | 0.56 | 0.97 | 1.39 | 1.54 | 1.61 |
+| | extracted | 1 | 0.26 | 0.73 | 1.35 | | 2.51 | 2.66 |
+| | | 0 | 0.24 | 0.91 | 1.52 | 2.22 | 2.43 | 2.52 |
+| Q gate, 7.20 x 21.37 um tile | schematic | 1 | 0.15 | 0.44 | 0.98 | | 1.58 | 1.81 |
+| | | 0 | 0.13 | 0.56 | 1.05 | 1.45 | 1.61 | 1.70 |
+| | extracted | 1 | 0.24 | 0.68 | 1.41 | | 2.14 | 2.50 |
+| | | 0 | 0.22 | 0.84 | 1.55 | 2.18 | 2.40 | 2.51 |
+
+| Design | Read energy, extracted (fJ) | Offset sigma at ss, 30 samples (mV) | Offset mean at ss (mV) |
+|---|---|---|---|
+| Before | 173 | 4.91 | -5.62 |
+| Q gate | 180 | 5.18 | -3.73 |
+
+The offsets come from `signoff sim signoff/jervale.toml sense_offset --corner ss --samples 30 -j 2`, which simulates the extracted column, because `signoff/jervale.toml` gives the column its layout. The design before was run the same way at 02:25 UTC from a scratch copy of the configuration that points at its column and schematic. The other corners are in the offset table below.
+
+On the schematic the Q gate buys nothing: OUTL and OUTR carry its gates and the matching capacitors, and a read of 1 is 0.07 ns slower. In the drawn tile the shorter DL and DR lines make up for it, and the later read at ss, 105 C goes from 2.66 to 2.51 ns on this bench. `read_access` on the extracted column agrees: 2.517 ns against 2.66 ns at ss, 105 C. Against the budget lines this is far from the 1.0 ns of `sae_to_q`. Most of the time is the fall of OUTL or OUTR from half swing to low, 1.5 ns, which all runs through the 0.42/0.5 tail, so a faster output stage cannot win much. Read access, with 3.0 ns as the goal, is 3.092 ns at ss, 105 C against 3.234 ns with the tile before on the same tree (SAE to valid Q: attempts at 1.0 ns, attempt 11). The read energy of the amplifier rises by 7 fJ. The macro draws 248.6 uW at tt in `macro_power`, against 249.2 uW with the tile before, so the supply power row keeps its margin.
 
 ### Timing
 
@@ -66,7 +90,19 @@ The 0.7 ns goal for the schematic is met only at ff, -40 C. Most of what is left
 
 ### Offset
 
-Offset from `benches/sense_offset.sp` on the column's own RBL, 30 samples, schematic. The design before this change gave 5.26 mV at slow NMOS, fast PMOS on this bench. Only the tt row was run on the netlist as it stands. The other rows were run with the same StrongARM core and tail but an earlier sizing of the devices that load OUTL and OUTR (0.15 um PMOS of 1.0 or 0.6 um and NMOS of 0.84 or 0.5 um in the output latch, and a NAND gate on OUTL and OUTR that has since been removed), so they must be run again.
+The design as it stands, on the extracted column: `signoff sim signoff/jervale.toml sense_offset --corner X --samples 30 -j 2`, run on 2026-12-26 between 02:08 and 02:16 UTC with the 7.20 x 21.37 um tile. The rows `sense_offset` (sigma, at most 10 mV, 7 mV budgeted) and `sense_offset_mean` (at most 15 mV either way) are met at every corner.
+
+| Corner | Offset mean (mV) | Offset sigma (mV) |
+|---|---|---|
+| ss | -3.73 | 5.18 |
+| slow NMOS, fast PMOS (fs) | -4.18 | 5.19 |
+| fast NMOS, slow PMOS (sf) | 0.71 | 5.69 |
+| tt | 0.23 | 5.54 |
+| ff | 5.77 | 6.03 |
+
+The tile before gave 4.9 to 7.0 mV of sigma. With a full idle copy of the Q gate on OUTR instead of the two capacitors, the same runs (01:33 to 01:43 UTC) gave 3.1 to 4.7 mV, but that copy cost 2.8 uW. The mean is centred by the DL ballast described under Drawn column.
+
+The tables below are older. Offset from `benches/sense_offset.sp` on the column's own RBL, 30 samples, schematic. The design before this change gave 5.26 mV at slow NMOS, fast PMOS on this bench. Only the tt row was run on the netlist as it stands. The other rows were run with the same StrongARM core and tail but an earlier sizing of the devices that load OUTL and OUTR (0.15 um PMOS of 1.0 or 0.6 um and NMOS of 0.84 or 0.5 um in the output latch, and a NAND gate on OUTL and OUTR that has since been removed), so they must be run again.
 
 | Corner | Offset mean (mV) | Offset sigma (mV) |
 |---|---|---|
@@ -154,18 +190,68 @@ The worse state gives 0.32 nA a bit against the 3 nA limit (schematic). Most of 
 
 ## Drawn column
 
-`layout/jervale_column.py` places three tiles, drawn with `klayout.db`, one above the other: the sense amplifier (`layout/sense.py`) at the bottom, the precharge and keeper (`layout/precharge.py`) above it, and the stack of the dummy cell and cells 0 to 15 (`layout/jervale_bitcell.py`) on top. RBL, VDD and VSS run on met2 at the same x in every tile, so the tiles join by abutment. WBL and WBLB end at the top of the stack, the wordlines at its left edge, and PCHB, SAE, VREF and Q run on met1 across the periphery. Each tile's port labels are repeated in the top cell. `make layout` writes `build/gds/jervale_column.gds`, which is never committed.
+`layout/jervale_column.py` places three tiles, drawn with `klayout.db`, one above the other: the sense amplifier (`layout/sense.py`) at the bottom, the precharge and keeper (`layout/precharge.py`) above it, and the stack of the dummy cell and cells 0 to 15 (`layout/jervale_bitcell.py`) on top. RBL, VDD and VSS run on met2 at the same x in every tile, so the tiles join by abutment. WBL and WBLB end at the top of the stack, the wordlines at its left edge, PCHB, SAE, VREF, VDD and VSS run on met1 across the periphery, and Q leaves the sense tile at its bottom edge on met2. Each tile's port labels are repeated in the top cell. `make layout` writes `build/gds/jervale_column.gds`, which is never committed, and `$PYTHON_EXE layout/jervale_column.py --picture` and `layout/sense.py --picture` draw the small pictures of the column and the sense tile.
 
 | Item | Size |
 |---|---|
 | Bit cell | 3.60 x 2.89 um, 10.40 um2 |
 | Cell stack, dummy and 16 cells | 3.60 x 49.13 um |
 | Precharge and keeper | 3.60 x 6.30 um |
-| Sense amplifier | 7.20 x 30.51 um |
-| Column | 7.20 x 85.94 um, 619 um2 |
+| Sense amplifier | 7.20 x 21.37 um, 153.9 um2 |
+| Column | 7.20 x 76.80 um, 553 um2 |
 
-The bit cell sets the pitch of the array at 3.6 um, but the sense amplifier is two pitches wide, because its input pair is drawn as a 2 x 2 common-centroid quad (each device as two 1.25/1.0 fingers, DL-XMIL-TAIL-XMIR-DR over DR-XMIR-TAIL-XMIL-DL) with a shorted dummy at each end of both rows. In the macro, amplifiers of neighbouring columns would therefore sit in two rows. DL and DR, and OUTL and OUTR, run on met2 lines mirrored about the tile's centre line, with no other net between them, and VSS has a second line mirroring its first. The gate levels of the quad put a VSS line between the RBL and VREF stubs, and VREF's met2 line keeps to the side away from RBL (`doc/failures/vref_layout_coupling.md`).
+### Sense amplifier tile
+
+The bit cell sets the pitch of the array at 3.6 um, but the sense amplifier is two pitches wide, because its input pair is drawn as a 2 x 2 common-centroid quad (each device as two 1.25/1.0 fingers, DR-XMIR-TAIL-XMIL-DL in the lower row and DL-XMIL-TAIL-XMIR-DR in the upper one) with a shorted dummy at each end of both rows. In the macro, amplifiers of neighbouring columns therefore sit in two rows of tiles, even columns in one and odd columns in the other.
+
+The tile is seven rows of transistors. Each row is a few diffusion strips with the gate contacts on met1 levels below it and the source and drain contacts on met1 levels above it, and each net that joins rows has one vertical met2 line. `layout/sense.py` reads every W and L from `cells/jervale_sense.spice`, and it stops if a device of the schematic is not drawn, a drawn device is not in the schematic, or a size cannot be read. From the bottom up:
+
+| Row | Devices |
+|---|---|
+| 1 | hold PMOS of the output latch and of the Q gate (0.42/0.5), gates contacted above the row |
+| 2 | output NMOS: the Q gate's stack, a substrate tap, the output latch's two stacks, the NMOS capacitor on OUTR |
+| 3 | output PMOS (1.0/0.25): the Q gate's, the output latch's, the PMOS capacitor on OUTR |
+| 4 | latch PMOS and the reset PMOS of OUTL, OUTR, DL, DR and TAIL in one strip; the latch gates contacted above the row |
+| 5 | latch NMOS and the tail |
+| 6 | lower quad row; its XMIR fingers contacted above the row |
+| 7 | upper quad row |
+
+DL and DR, OUTL and OUTR, and QI and QIB run on met2 lines mirrored about the centre line, and the first two pairs lie between a VSS line at 2.42 um and its mirror at 4.78 um. Where the stubs of such a pair cross, the pair takes two met1 levels with another net between them, and the next row takes them the other way round. A gate contacted above its row joins a level of the row above, which saves that row's own levels (the hold PMOS row has none below it, and the latch PMOS row keeps only its SAE level).
+
+RBL enters at the top on met2 at the column's x (0.95 um) and reaches only the gate levels under the two quad rows, each with a VSS level between it and the VREF level below. VREF's met2 line runs at 6.9 um, so the VSS line at 4.78 um lies between it and DL and DR (3.3 and 3.9 um), and RBL is on the far side. Neither input's stub passes the other's gate contact, because the lower row's XMIR fingers join the upper row's VREF level from below. The tile couples 0.113 fF from RBL to VREF against 0.153 fF in the tile it replaced, and the row `vref_recovery` is met (VREF pulled down by the drawn sense tile, section Redrawn tile).
+
+DL carries a met2 ballast, 6 um of line below its lowest via, about 1 fF. The circuit itself leans toward reading 1 by about 10 mV (nominal offset of the tile without the ballast, -6.5 to -10.9 mV), and the ballast brings the mean offset within 5 mV at every corner (Offset, above).
+
+### Edges of the tile
+
+A row of tiles joins by abutment, and two rows stack, straight or one pitch aside. Nothing is drawn above met2, so the other row's RBL and Q can pass over on met3.
+
+| Net | Edge | Where |
+|---|---|---|
+| VDD | both sides | met1, 0.26 um wide, centred at y = 7.36 um |
+| SAE | both sides | met1, 0.26 um wide, y = 7.78 um |
+| VSS | both sides | met1, 0.26 um wide, y = 13.52 um |
+| VREF | both sides | met1, 0.26 um wide, y = 13.92 um |
+| RBL | top | met2, x = 0.95 um |
+| VDD, VSS | top | met2, x = 1.80 and 2.42 um, which feed the precharge tile above |
+| Q | bottom | met2, x = 1.40 um, clear of the RBL, VDD and VSS lines of a tile below in either stacking |
+
+The seams were checked on a scratch assembly: three tiles side by side under the precharge tiles of both their columns, a second row one pitch aside below them, and another block with the second row straight below, through the kit's KLayout deck on one thread and Magic's full rules. It is clean. Its first run found one thing that a tile alone, or two tiles, do not show: the output NMOS row lies between two n-well bands that run edge to edge, and in a row of tiles its substrate strip had no tap within 15 um (Magic's LU.2). The row now has its own tap (failure note "Substrate strip without a tap in a row of sense tiles").
+
+### Checks and extraction
 
 `signoff/jervale_column.toml` checks the drawn column alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, its extraction, and the bench `column_read`, which reads a 1 and a 0 through the column's own precharge and sense amplifier with RWL, PCHB and SAE from sources. In `signoff/jervale.toml` the column has its layout, so every bench that uses it simulates the extracted netlist, and the wire-estimate capacitors have left `cells/jervale_column.spice`.
 
-The extraction (`signoff extract` of the column at commit dd041bd, Magic, capacitance only) puts 15.5 fF of wiring on RBL, against the 10 fF that was estimated, and about 5 fF on each of DL, DR, OUTL, OUTR, QI and QIB. The replica column has no layout, so its bitline carries the same 15.5 fF, all taken to ground, and a sense amplifier held in reset as the input load that a data column's RBL sees.
+Wiring on the amplifier's inner nets, from Magic (capacitance only) on each tile extracted alone, total capacitance of each net to all others:
+
+| Net | Tile before, 30.51 um (fF) | Tile now, 21.37 um (fF) |
+|---|---|---|
+| DL | 6.79, with its 2 fF ballast | 5.73, with its 1 fF ballast |
+| DR | 5.00 | 4.71 |
+| OUTL | 5.22 | 6.48 |
+| OUTR | 5.18 | 6.02 |
+| QI | 4.55 | 5.25 |
+| QIB | 5.68 | 4.76 |
+| RBL to VREF | 0.153 | 0.113 |
+
+DL and DR carry less. OUTL and OUTR carry more, although their met2 lines are shorter (10.9 um against 12.2 um): each now has stubs to the gates of the Q gate or the OUTR capacitors as well as the output latch, and the rows are packed closer, so the stubs cross more lines. The column's extraction puts 14.8 fF of wiring on RBL.

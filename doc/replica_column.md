@@ -1,6 +1,6 @@
 # Replica column
 
-The replica column (`jervale_replica`) times SAE. It sits right of column 15 and is the core's full height, 3.60 um by 106.91 um: the sense rows (2 x 21.80 um), the precharge row (6.30 um), the 17 rows of the cell stack (49.13 um) and the write row (7.88 um). The write row's height comes from `layout/wcol.py` and the precharge and stack heights from their own scripts. The sense rows' height is a parameter of `replica()` in `layout/replica.py` (21.80 um unless the assembly passes the sense tile's own), because their tiles are being redrawn, and everything below the precharge row is placed from the precharge row down.
+The replica column (`jervale_replica`) times SAE. It sits right of column 15 and is the core's full height, 3.60 um by 106.05 um: the sense rows (2 x 21.37 um), the precharge row (6.30 um), the 17 rows of the cell stack (49.13 um) and the write row (7.88 um). The write row's height comes from `layout/wcol.py` and the precharge and stack heights from their own scripts. The sense rows' height is a parameter of `replica()` in `layout/replica.py`, 21.37 um by default, the sense tile's height, and everything below the precharge row is placed from the precharge row down.
 
 ## Circuit
 
@@ -14,11 +14,11 @@ A data column's RBL also carries the input gate of its sense amplifier. The sche
 
 | Height (um) | Contents |
 |---|---|
-| 0 to 43.60, beside the sense rows | the SAE_RAW inverter and XMLOAD just below the precharge row, and met2 lines down to the pins; the left 0.5 um is empty |
-| 43.60 to 49.90 | `jervale_rblpre`, as in every column, so PCHB joins the row's line |
-| 49.90 to 99.03, stack rows 0 to 16 | a firing cell in the dummy row, load cells in the rows of words 0 to 15 |
-| 99.03 to 101.92, in the write row | the second firing cell, mirrored as the stack's next row would be |
-| 101.92 to 106.91 | the write row's upper VSS rail, carried from the left edge to the VSS line |
+| 0 to 42.74, beside the sense rows | the SAE_RAW inverter and XMLOAD just below the precharge row, and met2 lines down to the pins; the left 0.5 um is empty |
+| 42.74 to 49.04 | `jervale_rblpre`, as in every column, so PCHB joins the row's line |
+| 49.04 to 98.17, stack rows 0 to 16 | a firing cell in the dummy row, load cells in the rows of words 0 to 15 |
+| 98.17 to 101.06, in the write row | the second firing cell, mirrored as the stack's next row would be |
+| 101.06 to 106.05 | the write row's upper VSS rail, carried from the left edge to the VSS line |
 
 The cells are the bit cell of `layout/jervale_bitcell.py` with their write port tied on met1 and no write bitlines on met2.
 

@@ -57,4 +57,4 @@ The seams were proven on a scratch assembly (not committed) of 16 columns, each 
 |---|---|
 | `signoff run signoff/jervale_wcol.toml` | SIGNOFF PASS; `wcol_writes` 2 bits at tt, ss, ff, sf and fs (extracted tile, without the hold pair) |
 
-The extraction (`signoff extract`, capacitance only) of the tile as first drawn put 3.0 fF on DL, 2.2 fF on DB, 1.7 fF on the enable line and 1.3 to 1.6 fF on PRED and PREDB inside the tile. The write column has no planted fault of its own. The foot slip that was planted here before (its gate typed VDD) draws no current once nothing holds the bitlines high, so it moves no figure. Its place is taken by a slip in the control block's SAE buffer (Design review, row 28).
+The extraction (`signoff extract`, capacitance only) of the tile as first drawn put 3.0 fF on DL, 2.2 fF on DB, 1.7 fF on the enable line and 1.3 to 1.6 fF on PRED and PREDB inside the tile. The write column has no planted fault of its own. The foot slip that was planted here before (its gate typed VDD) draws no current once nothing holds the bitlines high, so it moves no figure. Its place is taken by a slip in the control block's SAE buffer (Design review, row 27).

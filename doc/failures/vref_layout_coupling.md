@@ -6,7 +6,7 @@
 
 ## Attempts at 2 mV
 
-The row `vref_recovery` (at most 2 mV) is still missed. Every figure below is `vref_recovery` from `signoff sim` on 2026-12-25.
+The row `vref_recovery` (at most 2 mV) was missed until the tile was redrawn. Every figure below is `vref_recovery` from `signoff sim`, on 2026-12-25 except the last row (2026-12-26).
 
 | Attempt | Schematic column | Extracted column |
 |---|---|---|
@@ -16,7 +16,14 @@ The row `vref_recovery` (at most 2 mV) is still missed. Every figure below is `v
 | Re-routed tile, 2 kOhm | | 3.6 mV at ff |
 | Re-routed tile, 1 kOhm | | 2.0 mV at ff |
 | DL ballast in the sense tile, 5 kOhm, VREF decoupling raised from 4 to 12 gate capacitors (about 400 fF) | | 9.7 mV at ff, VREF now high |
+| Redrawn tile, 5 kOhm (below) | | 1.73 mV at tt, 1.72 mV at ff, met |
 
-What is left is the 0.15 fF that RBL still couples to VREF in each drawn amplifier, near the input quad, times the eight or more bitlines that fall before SAE. A lower source impedance helps little, because the disturbance arrives within a nanosecond of SAE. Reaching 2 mV with a source a user can build needs the RBL and VREF gate stubs of the quad shielded from each other down to a few hundredths of a femtofarad, which the tile's row-based drawing does not give yet.
+In the tile before the redraw, what was left was the 0.15 fF that RBL still coupled to VREF in each amplifier, near the input quad, times the eight or more bitlines that fall before SAE. A lower source impedance helps little, because the disturbance arrives within a nanosecond of SAE. The redrawn tile below takes the coupling to 0.113 fF, which was enough, together with an earlier SAE from the replica (the old tile went from 4.66 to 3.75 mV on today's tree).
 
 The last attempt shows that decoupling alone does not serve. With about 400 fF the error changed sign and grew to 9.7 mV (VREF 17 mV high at the second CLK edge), so a slow part of the disturbance outlasts the 20 ns cycle once the node is heavier, and it outweighs the smaller in-read coupling. The macro keeps its four capacitors.
+
+## Redrawn tile
+
+In the redrawn tile (7.20 x 21.37 um) RBL reaches only the gate levels under the two rows of the input quad, from the top edge, and every RBL level has a VSS level between it and the VREF level below it. The first drawing of the tile still coupled 0.164 fF, because in the lower quad row the XMIL fingers sit right of the centre and the XMIR fingers left of it, so RBL's stub ran over the li that took XMIR's gate contact down to VREF. The XMIR fingers of that row are now contacted above their diffusion and join the VREF level of the upper row from below, and VREF's stubs cross no RBL stub anywhere. The remaining coupling is 0.113 fF (Magic, tile alone, capacitance only). A variant drawn only to measure, with both quad rows in the same order, still coupled 0.085 fF, so most of what remains is where the fingers of the two inputs face each other across their shared TAIL contact.
+
+`signoff sim signoff/jervale.toml vref_recovery --corner tt --out build/work/sense/final/vref_tt` and the same at ff (2026-12-26, 02:16 to 02:19 UTC) gave 1.73 mV at tt and 1.72 mV at ff, with all 64 bits read right, so the row is met at both corners. The control block, replica and write column changed in the same tree, so the same run was repeated at ff with the tile it replaced (a scratch copy of the configuration pointing at that tile's column and schematic): 3.75 mV. The 2 mV that the tile takes off is the tile's own.
