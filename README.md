@@ -12,7 +12,7 @@ The cell's separate read port (MRD under MRA) never disturbs the stored value, s
   v   v    v      v                    |
  +-----------------+   WWLEN, RWLEN   +---------------------------------------------+
  | jervale_ctrl    |----------------->| decoder -> wldrv x16     WWL[15:0] -------> |
- | input latches,  |   PCHB, WE_P     | (2 x 2:4 NAND            RWL[15:0] -------> |
+ | input latches,  |   PCHB, WDEN     | (2 x 2:4 NAND            RWL[15:0] -------> |
  | phase timing,   |----+             |  predecode)  dummywl -> WLOFF               |
  | SAE latch       |<-+ |             +---------------------------------------------+
  +-----------------+  | |    +------------+  +------------+       +-----------------+
@@ -23,12 +23,12 @@ The cell's separate read port (MRD under MRA) never disturbs the stored value, s
                       SAE    | sense      |  |            |       +-----------------+
                              +-----+------+  +-----+------+
                                    |  ^           |  ^
-                           Q[0] <--+  +-- wdrv 0 (WBL, WBLB), gated by WE_P
+                           Q[0] <--+  +-- wdrv 0 (WBL, WBLB), gated by WDEN
 ```
 
 ## Results
 
-The column (16 cells, the dummy cell, precharge and keeper, and the sense amplifier) is drawn, and every bench that uses it simulates its extracted netlist (Magic, capacitance only). The other blocks (control, decoder, wordline and write drivers, replica) are schematics with estimated wire loads and junction areas. signoff labels a figure "on the schematic" whenever any block of its bench is a schematic, so rows that read the column through the control block carry that label although their column is the extracted one. The two sense-offset rows, marked without it, ran the extracted column alone. Rows of the bit cell alone (hold SNM, write margin) and of the keeper are schematic. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
+The column (16 cells, the dummy cell, precharge and keeper, and the sense amplifier), the row tile (row select and both wordline drivers), the write column (data latch and write driver) and the replica column are drawn, and every bench that uses one of them simulates its extracted netlist (Magic, capacitance only). The typed core level (`cells/jervale_core.spice`) joins the tiles' extractions, so the wires between tiles are still estimates there, and the control block, the two predecoders and the dummy wordline are schematics with estimated wire loads and junction areas. signoff labels a figure "on the schematic" whenever any block of its bench is a schematic, so the whole-macro rows carry that label although their columns, row tiles, write columns and replica are extractions. The two sense-offset rows, marked without it, ran the extracted column alone. Rows of the bit cell alone (hold SNM, write margin) and of the keeper are schematic. The table is signoff's `spec/table.md` of the run named under it, typed into this page by `doc/update_readme.py`.
 
 <!-- results begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -73,9 +73,8 @@ The drawn column passes its own configuration, `signoff/jervale_column.toml`: ze
 
 These findings fail no row and are not mended yet.
 
-- A column reading 0 still discharges RBL most of the way to ground, because RWL ends only after the SAE latch and the row driver switch. Ending RWL sooner in `jervale_ctrl` would cut bitline energy.
-- Restoring both write bitlines high in every precharge costs about 14 uW at tt. Leaving them at the last data would change the precharge state of the architecture, and it is not decided.
-- The sense amplifier tile is two column pitches wide (7.2 um), so an array of columns needs its amplifiers in two rows, and a column mirrored in x would join its Q to its neighbour's. Only one column is drawn.
+- A column reading 0 still discharges RBL most of the way to ground before RWL ends. Ending RWL sooner was measured and bought nothing (`doc/power.md`), because RBL is already near 0.4 V when SAE rises. Firing SAE sooner would help both energy and access: with the drawn replica a read of 0 keeps a weak-cell factor of 3.1 at worst against the 1.7 it needs.
+- The sense amplifier tile is two column pitches wide (7.2 um), so the core holds its amplifiers in two rows, even and odd columns.
 - The model's CLK to valid Q at ss, -40 C is 3.838 ns against 4.02 ns from the whole macro on transistors (`doc/characterisation.md`). Carrying all 16 row drivers on the enables closed a third of the gap, and the rest is not traced. The row `model_agreement` judges access from RWL, which agrees within 1.1 %.
 
 ## Pins
@@ -98,10 +97,13 @@ Inputs may change 0.3 ns after CLK rises, as a flip-flop clocked by CLK launches
 |---|---|
 | Bit cell | 3.60 x 2.89 um, 10.40 um2 |
 | Column pitch of the array | 3.60 um (the bit cell's width) |
-| Sense amplifier tile | 7.20 x 30.51 um, two column pitches |
-| Drawn column | 7.20 x 85.94 um, 618.8 um2 (signoff's `jervale_column.area_um2`) |
+| Sense amplifier tile | 7.20 x 21.37 um, 153.9 um2, two column pitches |
+| Drawn column (cell stack, precharge, sense amplifier) | 7.20 x 76.80 um, 553.0 um2 (signoff's `jervale_column.area_um2`) |
+| Row tile (row select, WWL and RWL drivers) | 12.50 x 2.89 um, 36.1 um2 |
+| Write column (data latch, write driver) | 3.60 x 7.88 um, 28.4 um2 |
+| Replica column | 3.60 x 106.05 um, 381.8 um2 |
 
-`make layout` writes the column's GDS under `build/gds/` from the `klayout.db` scripts in `layout/`. Small pictures of the tiles and the column are `doc/layout_bitcell.png`, `doc/layout_sense.png` and `doc/layout_column.png`, and `doc/column.md` describes the drawing.
+`make layout` writes every tile's GDS under `build/gds/` from the `klayout.db` scripts in `layout/`, one script a tile. Small pictures are `doc/layout_bitcell.png`, `doc/layout_sense.png`, `doc/layout_column.png`, `doc/layout_rowtile.png`, `doc/layout_wcol.png` and `doc/layout_replica.png`, and `doc/column.md`, `doc/row_tile.md`, `doc/write_column.md` and `doc/replica_column.md` describe the drawings.
 
 ## Design in brief
 
@@ -110,8 +112,9 @@ Inputs may change 0.3 ns after CLK rises, as a flip-flop clocked by CLK launches
 | Cell | pull-ups pfet_01v8 0.42/0.5, pull-downs 0.42/0.5, write access 0.42/0.25, read stack 0.42/0.15 (W/L in um) |
 | Flavours from the DOE | MNL lvt, MNR nfet_01v8, MAL nfet_01v8, MAR lvt, MRD nfet_01v8, MRA lvt |
 | Reference | VREF = 0.8 VDD from the testbench through 5 kOhm, decoupled by 130 fF of gate oxide in the macro |
-| Sense amplifier | StrongARM, 2.5/1.0 input pair drawn as a common-centroid quad, 0.42/0.5 tail, TAIL reset to VDD, NAND2 output latch |
-| Replica | two discharging cells, inverter tripping near 0.48 VDD at tt |
+| Sense amplifier | StrongARM, 2.5/1.0 input pair drawn as a common-centroid quad, 0.42/0.5 tail, TAIL reset to VDD, NAND2 output latch, Q driven by a copy of the output NAND2 on OUTL, VREF shielded from RBL by VSS |
+| Replica | two discharging cells, inverter tripping near 0.48 VDD at tt, RWLD from a driver twice a row driver's size |
+| Write drivers | feet on the latched WE (WDEN), so the bitlines take a write's data in the precharge before it and keep the last data through reads |
 | Write pulse | self-timed, 2.8 to 4.4 ns over the corners |
 
 The cycle, the interlocks and the block ports are described in `doc/periphery.md` and `doc/column.md`.
@@ -125,14 +128,14 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws the column, prints the open items in `signoff/pending`, and then runs `signoff run` whole on `signoff/jervale_column.toml` and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
+`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws every tile, prints the open items in `signoff/pending`, and then runs `signoff run` whole on each drawn tile's configuration (`signoff/jervale_column.toml`, `jervale_rowtile.toml`, `jervale_wcol.toml`, `jervale_replica.toml`) and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
 
 | Target | What it does |
 |---|---|
 | `make sim` | the whole macro's march at typical, printing the bits read back right |
 | `make test` | everything CI runs |
 | `make test-unit` | the Python tests alone |
-| `make layout` | the drawn column, `build/gds/jervale_column.gds` |
+| `make layout` | every drawn tile, under `build/gds/` |
 | `make crossings` | each block's shortest bench at the corner crossings that CI leaves out, recorded in `doc/crossings.md` (outside CI) |
 | `make doe` | the DOE-ILP flow on the sized cell, then applies its choice to `cells/jervale_bitcell.spice` (6.5 minutes with its default of two ngspice processes; not timed with more) |
 | `make bist` | the March C- controller against the timed model with every planted memory fault, and its reset test, in Icarus |
@@ -146,8 +149,8 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice` and `jervale_array.spice` are typed out by `cells/gen_macro.py` |
-| `layout/` | `klayout.db` scripts of the drawn column: the bit cell and cell stack, the precharge and keeper, the sense amplifier, and the assembly |
+| `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice`, `jervale_core.spice` and `jervale_array.spice` are typed out by `cells/gen_macro.py` |
+| `layout/` | `klayout.db` scripts of the drawn tiles: the bit cell and cell stack, the precharge and keeper, the sense amplifier, the column, the row tile, the write column and the replica column |
 | `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`, and `vref_recovery.sp` and `macro_standby.sp` by `benches/gen_decks.py`; `benches/sizing/` holds the cell sizing runs, `benches/power_split.py` splits the supply power of the whole macro by block group, and `benches/crossings.py` runs the crossings outside CI |
 | `measure/` | post-processors that turn a bench's waveforms into figures |
 | `model/` | the timed real-number SystemVerilog model of the macro (`doc/model.md`); `benches/model_check/` gives it its parameters at each corner and compares it with the transistors |
@@ -155,7 +158,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | `bist/` | the controller's testbench around the model, its reset test, and its OpenROAD flow script with the SDC |
 | `characterise/` | the characterisation configuration, decks and scripts behind the datasheet, run by `signoff sim` outside CI, with their results in `characterise/results/` |
 | `doe/` | the threshold-assignment flow and its tests |
-| `signoff/` | the sign-off configurations of the macro and of the drawn column, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the macro and of each drawn tile, the locked limits and the open items |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review table; `doc/failures/` holds one note for each design failure |
 

@@ -15,7 +15,7 @@ Every figure below says where it comes from: the extracted column (drawn and ext
  |  write pulse timer    |       |  16 columns: precharge, keeper,        |
  |  SAE latch            |<------|  StrongARM sense amplifier, Q latch    |
  +-----------------------+  SAE  |  replica column fires SAE              |
-                                 |  write drivers gated by WE_P           |
+                                 |  write drivers gated by WDEN           |
                                  +---------------------+------------------+
                                                        |
                                                     Q[15:0]

@@ -121,4 +121,4 @@ An unknown kind stops the simulation.
 
 ## Planted circuit fault
 
-`tests/faults/wdrv_foot_on.patch` types the gate of the write driver's shared foot as VDD instead of WE_P. Reads and writes still work, but in standby each column's data pull-down then fights its hold-high PMOS. In a copy of the tree with the patch applied, `signoff sim signoff/jervale.toml model_check --corner ff` on 2026-12-25 gave a periphery standby current of 1.42 mA and a model leakage of 5554 nA a bit, so the row `model_leakage` fails, while the access error stayed at 0.97 %. The first candidate, both cell pull-ups typed with L = 0.15, does not serve here: the drawn column keeps L = 0.5, so the patched schematic no longer matches the layout and the column's extraction stops before any figure is made. A wordline driver pull-up typed as pfet_01v8 instead of pfet_01v8_hvt was tried too and left the periphery current at 23.79 nA, unchanged to four digits.
+`tests/faults/ctrl_sae_buffer_nominal.patch` types the last PMOS of the SAE buffer in the control block (10/0.15 um) as pfet_01v8 instead of pfet_01v8_hvt, the flavour of every other PMOS there. SAE is low in standby, so the device is off with the whole supply across it. In a copy of the tree with the patch applied, `signoff sim signoff/jervale.toml model_check --corner ff` on 2026-12-26 gave a periphery standby current of 942 nA and a model leakage of 4.00 nA a bit, so the row `model_leakage` fails, while the access error stayed at 1.78 %. The fault planted here before, the write driver's shared foot with its gate typed VDD, drew 1.42 mA through the driver's hold-high PMOS. The write drivers no longer hold their bitlines high (Supply power by block), so that slip now draws no current and moves no figure. Typing both cell pull-ups with L = 0.15 does not serve either: the drawn column keeps L = 0.5, so the patched schematic no longer matches the layout and the column's extraction stops before any figure is made.

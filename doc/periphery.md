@@ -8,7 +8,7 @@ The cycle in jervale_ctrl hangs off three NOR gates. PH = NOR(CLK, not WLOFF) is
 
 Each latch is a transmission gate (0.42 um NMOS and 0.42 um PMOS) into the storage node, an output buffer, and a clocked keeper that takes its feedback from the buffer output (AL, DL or WEL). The keeper is off while the latch is open, so it never fights the input. There is no separate feedback inverter.
 
-CLK falling does not start precharge by itself. If a wordline is still falling, WLOFF is still low, so precharge, WE_P and the latches all wait. The enables are gated by CLK directly, so a late wordline is switched off at CLK falling at the latest. With a 2 ns high phase at tt the order after CLK falling is: WWL0 at half swing 0.82 ns, WLOFF 1.22 ns, PCHB low 1.52 ns, WE_P low 1.76 ns, the WE and address latches open at 2.14 ns and WBLB is back at half swing at 2.24 ns. The data latches stay shut there, because the next cycle reads.
+CLK falling does not start precharge by itself. If a wordline is still falling, WLOFF is still low, so precharge, WE_P and the latches all wait. The enables are gated by CLK directly, so a late wordline is switched off at CLK falling at the latest. With a 2 ns high phase at tt the order after CLK falling is: WWL0 at half swing 0.82 ns, WLOFF 1.22 ns, PCHB low 1.52 ns, WE_P low 1.76 ns, the WE and address latches open at 2.14 ns. The data latches stay shut there, because the next cycle reads. These times were taken before the periphery tiles were drawn.
 
 | Signal | High when | Drives |
 |---|---|---|
@@ -16,7 +16,8 @@ CLK falling does not start precharge by itself. If a wordline is still falling, 
 | PRE0, PREB | CLK low, WLOFF high and WE_P low (PREB inverted) | WE and address latches |
 | PRED, PREDB | as PRE0, and the WE input high (PREDB inverted) | data latches |
 | PCHB | not in precharge | 17 precharge gates, and every enable gate |
-| WE_P | PCHB high and WE latched high | 16 write drivers |
+| WE_P | PCHB high and WE latched high | the latch clocks |
+| WDEN | WE latched high | 16 write driver feet |
 | WWLEN | write, from PCHB rising until the delay chain ends it | 17 row drivers |
 | RWLEN, RWLD | read, from PCHB rising until SAE is set | 17 row drivers, the replica dummy cell |
 | SAE | from the replica (SAE_RAW) until precharge | 16 sense amplifiers |
@@ -41,7 +42,9 @@ jervale_dummywl is a jervale_wldrv with SEL tied to VDD, loaded with the gate lo
 
 ## Write driver
 
-jervale_wdrv pulls one write bitline low while WE_P is high. D = 1 pulls WBLB low, so the cell stores Q = 1, and D = 0 pulls WBL low. Each side has a 2.0 um NMOS gated by the data, and the two sides share one 2.0 um foot NMOS gated by WE_P, because only one side conducts at a time. A cross-coupled pair of 0.84 um PMOS keeps the idle bitline high during the write, and two 0.42 um PMOS hold both bitlines high while WE_P is low. WE_P therefore sees 2.84 um of gate a column instead of 7 um. At tt the bitline reaches half swing about 0.09 ns after WE_P rises, well before WWL, and it is back above half swing 0.48 ns after WE_P falls (0.86 ns at ss), well inside the precharge phase.
+jervale_wdrv, in the write column under each column's cell stack, pulls one write bitline low while WDEN is high. D = 1 pulls WBLB low, so the cell stores Q = 1, and D = 0 pulls WBL low. Each side has a 2.0 um NMOS gated by the data, and the two sides share one 2.0 um foot NMOS gated by WDEN, because only one side conducts at a time. A cross-coupled pair of 0.84 um PMOS keeps the other bitline high.
+
+WDEN is the latched WE, buffered in the control block. The WE latch and the data latches open together in the precharge phase, once WLOFF reports every wordline low and WE_P has fallen, so before a write WDEN rises and the bitlines take the new data while every wordline is still low. Nothing moves on the bitlines in the write cycle itself, and WWL only has to flip the cell. Before a read WDEN falls, and the bitlines stay where the last write left them through any number of reads. Restoring both bitlines high in every precharge, as the driver first did, cost about 15 uW at tt (Supply power by block, section "Levers"). WE_P, the write pulse, now only gates the latch clocks in the control block.
 
 ## Device choices
 
@@ -59,24 +62,24 @@ The standby current of these blocks was taken at ff, 105 C and 1.98 V from a run
 
 ## Wire estimates held here
 
+The row tiles, write columns and replica column are drawn, so the wires inside them come from their extractions. Only the runs between those tiles and the control block, which is still a schematic, keep an estimate.
+
 | Net | Estimate | Block |
 |---|---|---|
 | AL0..AL3 | 20 um, 4 fF each | jervale_ctrl |
-| DL0..DL15 | 64 um, 12.8 fF each | jervale_ctrl |
-| WE_P | 64 um, 12.8 fF | jervale_ctrl |
-| WWLEN, RWLEN | 42.5 um, 8.5 fF each | jervale_ctrl |
-| RWLD | 42.5 um up the replica column, 8.5 fF | jervale_ctrl |
+| PRED, PREDB, WDEN | 62 um from the control corner up to the write row, 12.4 fF each | jervale_ctrl |
+| WWLEN, RWLEN | 5 um to the first row tile, 1 fF each | jervale_ctrl |
+| RWLD, SAE_RAW | 62 um along the foot of the core to the replica column, 12.4 fF each | jervale_ctrl |
 | PRE0, PREB | 14 um, 2.8 fF each | jervale_ctrl |
-| PRED, PREDB | 46 um, 9.2 fF each | jervale_ctrl |
-| PA and PH predecode lines | 40 um, 8 fF each | jervale_decoder |
+| PL and PH predecode lines | 47 um up the row tiles, 9.4 fF each | jervale_decoder |
 | dummy WWL and RWL | 68 um, 13.6 fF each | jervale_dummywl |
 | WLOFF | 70 um, 14 fF | jervale_dummywl |
 
-The PCHB and SAE runs and each row's wordline segments belong to the columns.
+The PCHB and SAE runs belong to the columns, and each row's wordline segments to the cells and the row tile.
 
 ## Supply power
 
-Supply power is measured on a copy of the whole macro at tt, with the macro_power stimulus (alternating reads and writes at 50 MHz, data from the fixed-seed LFSR) and each block group on a supply of its own, averaged over the same 14 cycles as macro_power. `python3 benches/power_split.py OUTDIR` makes and runs that copy. Each group's figure includes the loads it drives, so ctrl is charged for PCHB, SAE, WE_P and the enables. To see where ctrl's energy goes, a second scratch copy, which is not kept, put every section of ctrl, wdrv and dummywl on its own supply.
+The table by block for the drawn tiles and each power lever's worth are in Supply power by block. The runs below are older, from the netlists before any periphery tile was drawn. Supply power is measured on a copy of the whole macro at tt, with the macro_power stimulus (alternating reads and writes at 50 MHz, data from the fixed-seed LFSR) and each block group on a supply of its own, averaged over the same 14 cycles as macro_power. `python3 benches/power_split.py OUTDIR` makes and runs that copy. Each group's figure includes the loads it drives, so ctrl is charged for PCHB, SAE, WE_P and the enables. To see where ctrl's energy goes, a second scratch copy, which is not kept, put every section of ctrl, wdrv and dummywl on its own supply.
 
 | Group | Before (uW) | Now (uW) |
 |---|---|---|

@@ -61,6 +61,23 @@ Moving the data latches into the write row removed 16 DL lines of 64 um, but PRE
 |---|---|
 | 281ad10 | 247.2 |
 | Tiles moved, row tiles extracted, before the levers | 252.9 |
-| Tiles moved, row tiles extracted, feet on WDEN | 237.5 |
+| The same with the feet on WDEN | 237.5 |
+| Write column and replica column drawn and listed, RWLD driver twice a row driver | 252.4 |
+| Wire estimates between the control block and the drawn tiles counted once (PRED, PREDB and WDEN lost the run along the write row, WWLEN and RWLEN the run up the rows), SAE_RAW's run added, sense tile redrawn (commit acf79b5) | 246.8 |
 
-The 200 uW goal is not met. The columns (110 uW) and the SAE buffer (20 uW) are most of what is left, and both are set by the sense amplifier.
+Drawing the write column and the replica cost about 9 uW on their own, the extraction penalty that the plan's review warned about, and the estimates in the control block had counted the runs along the write row and up the row tiles a second time. `macro_power` at tt on the same tree gave 246.78 uW (`signoff sim signoff/jervale.toml macro_power --corner tt`, 02:36 UTC), the same as the split.
+
+At commit acf79b5, every tile but the control block, predecoders and dummy wordline extracted:
+
+| Group | uW |
+|---|---|
+| Columns | 114.5 |
+| Control | 76.3 |
+| Write columns | 25.7 |
+| Dummy wordline | 10.6 |
+| Row tiles | 9.2 |
+| Replica | 6.1 |
+| Decoder | 4.4 |
+| Total | 246.8 |
+
+The 200 uW goal is not met, and the margin under the 250 uW limit is 3.2 uW. The columns (115 uW) and the SAE buffer (about 20 uW) are most of what is left, and both are set by the sense amplifier. The next lever is SAE itself: with the drawn replica a read of 0 keeps a weak-cell factor of 3.1 at worst against the 1.7 it needs, so SAE, and with it the end of RWL, could come about a third sooner, which would shorten the swing of every RBL reading 0.

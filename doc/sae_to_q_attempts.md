@@ -32,6 +32,8 @@ Attempt 11 is the design in `cells/jervale_sense.spice`. `read_access` on the ex
 
 Part of the gain in read access is not the tile's: the replica and control block changed at the same time, and RWL to SAE is now 0.57 ns at ss, 105 C. The same run with the tile before (a scratch copy of the configuration pointing at that tile's column and schematic, 01:53 UTC) gives 3.234 ns of access and 2.66 ns of SAE to Q, so the tile's own share is 0.14 ns of each. The stage table shows where the time goes: OUTL reaches half swing 1.41 ns after SAE and 10 % of VDD only at 2.92 ns, because the whole fall of OUTL runs through the 0.42/0.5 tail. One gate after OUTL is worth little while OUTL itself takes 1.5 ns to go from half swing to low.
 
+Those runs had the replica column as a schematic. Once its drawn extraction was listed (02:38 UTC, `read_access --corner ss,tt`), SAE comes later, because RWLD and the replica bitline carry their drawn wire, and read access at ss, 105 C is 3.434 ns with SAE to Q at 2.519 ns. The replica still leaves a read of 0 a weak-cell factor of 3.1 at worst against the 1.7 it needs, so there is room to fire SAE sooner.
+
 ## Why 1.0 ns is out of reach here
 
 At ss, 1.62 V the sense path after SAE is the tail pulling TAIL down while the pair integrates, the latch regenerating, and then the Q gate into 10 fF for a read of 1, or QIB's NAND2 and the Q gate for a read of 0. A faster tail buys speed only by taking integration gain from the latch mismatch, which raises offset sigma toward the 10 mV limit, and a larger pair to win it back costs power that the 250 uW limit no longer has. A shorter sense tile and a Q driven by a copy of the output NAND2 were tried in attempts 7 to 11. Together they take 0.14 ns off, because the fall of OUT itself, set by the tail, is most of what is left.
