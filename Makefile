@@ -3,8 +3,9 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/jervale.toml
-# each drawn tile checked on its own: DRC, LVS, its own row and its planted fault
-TILE_CONFIGS := signoff/jervale_column.toml signoff/jervale_rowtile.toml signoff/jervale_wcol.toml signoff/jervale_replica.toml
+# each drawn tile and the core checked on their own: DRC, LVS, their own row and planted faults
+TILE_CONFIGS := signoff/jervale_column.toml signoff/jervale_rowtile.toml signoff/jervale_wcol.toml signoff/jervale_replica.toml \
+	signoff/jervale_core.toml
 
 GENERATED := cells/jervale_macro.spice \
 	cells/jervale_core.spice \
@@ -33,7 +34,7 @@ benches/vref_recovery.sp benches/macro_standby.sp: benches/gen_decks.py measure/
 	$(PYTHON) benches/gen_decks.py $(basename $(notdir $@)) $@
 
 # every drawn tile and assembly, written under build/gds and never committed
-LAYOUT_SCRIPTS := layout/jervale_column.py layout/rowtile.py layout/wcol.py layout/replica.py $(wildcard layout/jervale_core.py)
+LAYOUT_SCRIPTS := layout/jervale_column.py layout/rowtile.py layout/wcol.py layout/replica.py layout/jervale_core.py
 
 layout: FORCE
 	@for script in $(LAYOUT_SCRIPTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done

@@ -15,6 +15,8 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -23,7 +25,7 @@ HVTP = (78, 44)
 BOUNDARY = (235, 4)
 
 # text layers that signoff and Magic read as port labels
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # rules in um, logic (periphery) values
 GRID = 0.005
@@ -47,6 +49,12 @@ VIA_SIZE = 0.15
 VIA_ENCLOSURE = (0.055, 0.085)
 M1_WIDTH = 0.14
 M1_SPACE = 0.14
+VIA2_SIZE = 0.2
+VIA2_ENCLOSURE = (0.04, 0.085)  # by met2, all sides and one pair of opposite sides
+VIA2_M3_ENCLOSURE = 0.065
+M3_WIDTH = 0.3
+M3_SPACE = 0.3
+M3_AREA = 0.24
 IMPLANT_ENCLOSURE = 0.125
 NWELL_PDIFF = 0.18
 NWELL_NDIFF = 0.34

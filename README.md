@@ -102,8 +102,9 @@ Inputs may change 0.3 ns after CLK rises, as a flip-flop clocked by CLK launches
 | Row tile (row select, WWL and RWL drivers) | 12.50 x 2.89 um, 36.1 um2 |
 | Write column (data latch, write driver) | 3.60 x 7.88 um, 28.4 um2 |
 | Replica column | 3.60 x 106.05 um, 381.8 um2 |
+| Array core (row tiles, write row, 16 columns with the sense tiles in two rows, replica) | 73.70 x 106.05 um, 7,815.9 um2 (signoff's `jervale_core.area_um2`), 30.5 um2 a bit |
 
-`make layout` writes every tile's GDS under `build/gds/` from the `klayout.db` scripts in `layout/`, one script a tile. Small pictures are `doc/layout_bitcell.png`, `doc/layout_sense.png`, `doc/layout_column.png`, `doc/layout_rowtile.png`, `doc/layout_wcol.png` and `doc/layout_replica.png`, and `doc/column.md`, `doc/row_tile.md`, `doc/write_column.md` and `doc/replica_column.md` describe the drawings.
+`make layout` writes every tile's GDS under `build/gds/` from the `klayout.db` scripts in `layout/`, one script a tile. Small pictures are `doc/layout_bitcell.png`, `doc/layout_sense.png`, `doc/layout_column.png`, `doc/layout_rowtile.png`, `doc/layout_wcol.png`, `doc/layout_replica.png` and `doc/layout_core.png`, and `doc/column.md`, `doc/row_tile.md`, `doc/write_column.md`, `doc/replica_column.md` and `doc/core.md` describe the drawings.
 
 ## Design in brief
 
@@ -128,7 +129,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws every tile, prints the open items in `signoff/pending`, and then runs `signoff run` whole on each drawn tile's configuration (`signoff/jervale_column.toml`, `jervale_rowtile.toml`, `jervale_wcol.toml`, `jervale_replica.toml`) and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
+`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws every tile, prints the open items in `signoff/pending`, and then runs `signoff run` whole on each drawn tile's configuration and the core's (`signoff/jervale_column.toml`, `jervale_rowtile.toml`, `jervale_wcol.toml`, `jervale_replica.toml`, `jervale_core.toml`) and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
 
 | Target | What it does |
 |---|---|
@@ -150,7 +151,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice`, `jervale_core.spice` and `jervale_array.spice` are typed out by `cells/gen_macro.py` |
-| `layout/` | `klayout.db` scripts of the drawn tiles: the bit cell and cell stack, the precharge and keeper, the sense amplifier, the column, the row tile, the write column and the replica column |
+| `layout/` | `klayout.db` scripts of the drawn tiles (the bit cell and cell stack, the precharge and keeper, the sense amplifier, the column, the row tile, the write column and the replica column) and the core's assembly |
 | `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`, and `vref_recovery.sp` and `macro_standby.sp` by `benches/gen_decks.py`; `benches/sizing/` holds the cell sizing runs, `benches/power_split.py` splits the supply power of the whole macro by block group, and `benches/crossings.py` runs the crossings outside CI |
 | `measure/` | post-processors that turn a bench's waveforms into figures |
 | `model/` | the timed real-number SystemVerilog model of the macro (`doc/model.md`); `benches/model_check/` gives it its parameters at each corner and compares it with the transistors |
