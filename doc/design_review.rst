@@ -309,9 +309,12 @@ levers were measured.
        listed, the typed levels keep wire estimates for the nets between
        tiles (PRED, PREDB and WDEN 165 um each, RWLD 62 um, the predecode
        lines 47 um).
-     - Not covered yet: the core assembly is not listed in
-       ``signoff/jervale.toml``, so the wires between its tiles are still
-       estimates (``signoff/pending``, ``core_layout``).
+     - Not covered yet. The core is drawn and passes
+       ``signoff/jervale_core.toml``, but it is not listed in
+       ``signoff/jervale.toml``, because its flat extraction would make
+       ``macro_rw`` take about 45 minutes a corner (``doc/core.md``), so the
+       wires between its tiles are still estimates in the whole-macro rows
+       (``signoff/pending``, ``core_layout``).
    * - 27
      - The faults check once the write column is drawn. A patch to the
        schematic alone stops at LVS, which is no catch, and the sense fault
@@ -354,9 +357,9 @@ levers were measured.
      - moderate
      - Every tile has a size budget that sums to 8,000 um2, and the sense
        tile's is 157 um2.
-     - The tiles' areas from their configurations
-       (``jervale_rowtile.area_um2``, ``jervale_wcol.area_um2``,
-       ``jervale_replica.area_um2``); the macro's ``area_um2`` comes with its
+     - The tiles' and the core's areas from their configurations: the sense
+       tile is 153.9 um2 and the core 7,815.9 um2
+       (``jervale_core.area_um2``). The macro's ``area_um2`` comes with its
        own configuration, not built yet (``signoff/pending``).
    * - 31
      - The write bitlines left at the last data with the driver feet still on
