@@ -94,8 +94,14 @@ Xwcol13 D13 PRED PREDB WDEN WBL13 WBLB13 VPER 0 jervale_wcol
 Xwcol14 D14 PRED PREDB WDEN WBL14 WBLB14 VPER 0 jervale_wcol
 Xwcol15 D15 PRED PREDB WDEN WBL15 WBLB15 VPER 0 jervale_wcol
 
+* The write columns' data latches are shut in standby and hold D = 0. Left to the
+* operating point at ss, -40 C, their storage nodes settled halfway and drew 3 uA.
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
 + v(xsense0.qi)=0 v(xsense0.qib)={vdd} v(xsense1.qi)={vdd} v(xsense1.qib)=0
++ v(xwcol0.dx)={vdd} v(xwcol1.dx)={vdd} v(xwcol2.dx)={vdd} v(xwcol3.dx)={vdd}
++ v(xwcol4.dx)={vdd} v(xwcol5.dx)={vdd} v(xwcol6.dx)={vdd} v(xwcol7.dx)={vdd}
++ v(xwcol8.dx)={vdd} v(xwcol9.dx)={vdd} v(xwcol10.dx)={vdd} v(xwcol11.dx)={vdd}
++ v(xwcol12.dx)={vdd} v(xwcol13.dx)={vdd} v(xwcol14.dx)={vdd} v(xwcol15.dx)={vdd}
 
 * idle currents are taken from a transient, averaged over its last 10 ns
 .control
