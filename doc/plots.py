@@ -186,7 +186,11 @@ def layout(path):
     import tech
     if not GDS.is_file():
         raise PlotError(f"{GDS}: no layout; run make layout")
-    tech.picture(GDS, path, 7.20, 85.94, 90)
+    import klayout.db as db
+    drawn = db.Layout()
+    drawn.read(str(GDS))
+    box = drawn.top_cell().dbbox()
+    tech.picture(GDS, path, box.width(), box.height(), 90)
     print(f"plots: {path.relative_to(ROOT)}")
 
 

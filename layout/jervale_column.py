@@ -9,10 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jervale_bitcell as bitcell  # noqa: E402
 import precharge  # noqa: E402
 import sense  # noqa: E402
-from tech import BOUNDARY, LABEL, Drawing, picture  # noqa: E402
+from tech import BOUNDARY, LABEL, Drawing, write_tile  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 
 def column(layout):
@@ -42,16 +40,7 @@ def column(layout):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = column(layout)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(GDS / "jervale_column.gds"), options)
-    if "--picture" in sys.argv:
-        box = top.dbbox()
-        picture(GDS / "jervale_column.gds", ROOT / "doc" / "layout_column.png", box.width(), box.height(), 90)
+    write_tile(column, 90)
 
 
 if __name__ == "__main__":

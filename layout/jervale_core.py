@@ -13,10 +13,8 @@ import rowtile  # noqa: E402
 import sense  # noqa: E402
 import wcol  # noqa: E402
 from tech import (BOUNDARY, LABEL, M3_WIDTH, MET1, MET2, MET3, VIA, VIA2, VIA2_ENCLOSURE, VIA2_M3_ENCLOSURE,  # noqa: E402
-                  VIA2_SIZE, VIA_ENCLOSURE, VIA_SIZE, Drawing, picture, snap)
+                  VIA2_SIZE, VIA_ENCLOSURE, VIA_SIZE, Drawing, snap, write_tile)
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 COLUMNS = 16
 WORDS = bitcell.ROWS
@@ -215,17 +213,7 @@ def core(layout):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = core(layout)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(GDS / "jervale_core.gds"), options)
-    box = db.Region(top.shapes(layout.layer(*BOUNDARY))).bbox().to_dtype(layout.dbu)
-    print(f"jervale_core: {box.width():g} x {box.height():g} um")
-    if "--picture" in sys.argv:
-        picture(GDS / "jervale_core.gds", ROOT / "doc" / "layout_core.png", box.width(), box.height(), 900)
+    write_tile(core, 900)
 
 
 if __name__ == "__main__":

@@ -7,10 +7,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jervale_bitcell as bitcell  # noqa: E402
-from tech import BOUNDARY, LI, MET1, MET2, NWELL, POLY, PSDM, Drawing, mosfet, snap, tap  # noqa: E402
+from tech import BOUNDARY, LI, MET1, MET2, NWELL, POLY, PSDM, Drawing, mosfet, snap, tap, write_tile  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 # The tile is one column pitch wide and abuts the dummy row of the cell stack.
 WIDTH = 3.6
@@ -101,11 +99,7 @@ def rblpre(layout):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    rblpre(layout)
-    layout.write(str(GDS / "jervale_rblpre.gds"))
+    write_tile(rblpre)
 
 
 if __name__ == "__main__":

@@ -10,10 +10,8 @@ import jervale_bitcell as bitcell  # noqa: E402
 import precharge  # noqa: E402
 import wcol  # noqa: E402
 from tech import (BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, VIA,  # noqa: E402
-                  Drawing, picture, snap, tap)
+                  Drawing, snap, tap, write_tile)
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 WIDTH = bitcell.WIDTH
 
@@ -235,16 +233,7 @@ def replica(layout, sense_height=SENSE_HEIGHT):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = replica(layout)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(GDS / "jervale_replica.gds"), options)
-    print(f"jervale_replica: {WIDTH:g} x {HEIGHT:g} um")
-    if "--picture" in sys.argv:
-        picture(GDS / "jervale_replica.gds", ROOT / "doc" / "layout_replica.png", WIDTH, HEIGHT, 45)
+    write_tile(replica, 45)
 
 
 if __name__ == "__main__":

@@ -8,10 +8,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jervale_bitcell as bitcell  # noqa: E402
 from tech import (BOUNDARY, CONTACT, DIFF, HVTP, IMPLANT_ENCLOSURE, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL,  # noqa: E402
-                  POLY, PSDM, TAP, VIA, Drawing, picture, snap)
+                  POLY, PSDM, TAP, VIA, Drawing, snap, write_tile)
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 # The tile stands at the cell row's pitch, in the row's own orientation, left of column 0.
 WIDTH = 12.5
@@ -400,13 +398,7 @@ def rowtile(layout):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    rowtile(layout)
-    layout.write(str(GDS / "jervale_rowtile.gds"))
-    if "--picture" in sys.argv:
-        picture(GDS / "jervale_rowtile.gds", ROOT / "doc" / "layout_rowtile.png", WIDTH, HEIGHT, 900)
+    write_tile(rowtile, 900)
 
 
 if __name__ == "__main__":

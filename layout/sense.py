@@ -9,11 +9,10 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import precharge  # noqa: E402
-from tech import (BOUNDARY, CONTACT, picture, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
-                  MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, VIA, Drawing, snap, tap)
+from tech import (BOUNDARY, CONTACT, DIFF, FLAVOURS, IMPLANT_ENCLOSURE, LI, LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1,
+                  MET2, NPC, NSDM, NWELL, POLY, POLY_ENDCAP, PSDM, VIA, Drawing, snap, tap, write_tile)
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 SCHEMATIC = ROOT / "cells" / "jervale_sense.spice"
 
 # The input pair is a 2 x 2 quad with a dummy at each end of its rows, 6.7 um across, so the tile
@@ -491,14 +490,7 @@ def sense(layout):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = sense(layout)
-    layout.write(str(GDS / "jervale_sense.gds"))
-    print(f"jervale_sense: {WIDTH:g} x {SHAPE['height']:g} um")
-    if "--picture" in sys.argv:
-        picture(GDS / "jervale_sense.gds", ROOT / "doc" / "layout_sense.png", WIDTH, SHAPE["height"], 300)
+    write_tile(sense, 300)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """SKY130 layers, the design rules our layouts use, and small drawing helpers for klayout.db."""
 
 import os
+import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -187,3 +189,26 @@ def picture(gds, png, width, height, size):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), size, int(size * height / width))
+
+
+def write_tile(draw, picture_size=None):
+    """Draw one top cell with draw(layout) and write it to build/gds/NAME.gds, printing its outline.
+
+    With --picture on the command line, doc/layout_NAME.png is made too (NAME less its jervale_
+    prefix), picture_size pixels wide.
+    """
+    root = Path(__file__).resolve().parent.parent
+    gds = root / "build" / "gds"
+    gds.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    path = gds / f"{top.name}.gds"
+    layout.write(str(path), options)
+    box = db.Region(top.shapes(layout.layer(*BOUNDARY))).bbox().to_dtype(layout.dbu)
+    print(f"{top.name}: {box.width():g} x {box.height():g} um")
+    if picture_size and "--picture" in sys.argv:
+        png = root / "doc" / f"layout_{top.name.removeprefix('jervale_')}.png"
+        picture(path, png, box.width(), box.height(), picture_size)

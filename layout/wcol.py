@@ -8,10 +8,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jervale_bitcell as bitcell  # noqa: E402
 from tech import (BOUNDARY, CONTACT, DIFF, HVTP, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP,  # noqa: E402
-                  VIA, Drawing, picture, snap)
+                  VIA, Drawing, snap, write_tile)
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 WIDTH = bitcell.WIDTH
 HEIGHT = 7.88
@@ -381,13 +379,7 @@ def wcol(layout):
 
 
 def main():
-    GDS.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    wcol(layout)
-    layout.write(str(GDS / "jervale_wcol.gds"))
-    if "--picture" in sys.argv:
-        picture(GDS / "jervale_wcol.gds", ROOT / "doc" / "layout_wcol.png", WIDTH, HEIGHT, 300)
+    write_tile(wcol, 300)
 
 
 if __name__ == "__main__":
