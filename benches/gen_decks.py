@@ -83,6 +83,15 @@ def output_latches():
     return ["+ " + " ".join(parts[k:k + 4]) for k in range(0, BITS, 4)]
 
 
+def idle_timing():
+    """The replica bitline precharged and the SAE latch reset, as the precharge phase leaves them.
+
+    The run starts without an operating point, and at ff a replica bitline starting at 0 V set
+    the SAE latch before the first precharge had reset it, which fired SAE once at power-up.
+    """
+    return ["+ v(xrep.rblr)={vdd} v(xctrl.saeq)=0 v(xctrl.saeqb)={vdd}"]
+
+
 def pwl(name, node, points):
     pairs = [f"{t:g}n {{{'vdd' if level else '0'}}}" for t, level in points]
     lines = [f"V{name} {name}_src 0 PWL("]
@@ -138,7 +147,7 @@ def vref_recovery():
     lines += [""] + macro_instance()
 
     lines += ["", "* stored words, the far row's columns over the opposite value as in read_access"]
-    lines += [".ic"] + cell_states(vref.stored_word) + output_latches()
+    lines += [".ic"] + cell_states(vref.stored_word) + output_latches() + idle_timing()
 
     saved = " ".join(["v(vdd)", "v(vref)", "v(sae)"] + [f"v(q{b})" for b in range(BITS)])
     lines += [
@@ -187,7 +196,7 @@ def macro_standby():
     ]
     lines += [""] + macro_instance("VDD_ARRAY")
     lines += ["", "* checkerboard"]
-    lines += [".ic"] + cell_states(checkerboard) + output_latches()
+    lines += [".ic"] + cell_states(checkerboard) + output_latches() + idle_timing()
     lines += [
         "",
     ] + SOLVER + [

@@ -39,3 +39,10 @@ def test_clock_rises_once_a_read():
     deck = gen_decks.vref_recovery()
     clock = deck[deck.index("Vclk"):deck.index("Rclk")]
     assert clock.count("{vdd}") == 2 * len(gen_decks.vref.reads())
+
+
+@pytest.mark.parametrize("name", sorted(gen_decks.DECKS))
+def test_replica_and_sae_latch_start_idle(name):
+    deck = gen_decks.DECKS[name]()
+    assert "v(xrep.rblr)={vdd}" in deck
+    assert "v(xctrl.saeq)=0 v(xctrl.saeqb)={vdd}" in deck
