@@ -35,39 +35,41 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back by the whole macro, 512 bit reads | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and inverse written and read back by the whole macro, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.481 | ns | ss temp=105 | 1.401 | 3.481 | met on the schematic |
-| Read access time, stretch goal | at most 3.5 | 3.481 | ns | ss temp=105 | 1.401 | 3.481 | met on the schematic (stretch) |
+| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | met on the schematic |
+| Read access time, stretch goal | at most 3.5 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | met on the schematic (stretch) |
 | Hold static noise margin at 1.62 V, mean minus three sigma, schematic cell | at least 200 | 466.81 | mV | sf temp=-40 vdd=1.62, 3sigma of 30 samples | 466.81 | 634.5 | met on the schematic |
 | Write margin, write-bitline voltage that flips the cell, mean minus three sigma, schematic cell | at least 150 | 560.48 | mV | fs temp=-40 vdd=1.62, 3sigma of 30 samples | 560.48 | 1264.4 | met on the schematic |
-| Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 6.9764 | mV | ff, sigma of 30 samples | 4.9057 | 6.9764 | met |
-| Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.48833 | nA | ff | 0.48833 | 0.48833 | met on the schematic |
-| Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.48833 | nA | ff | 0.48833 | 0.48833 | met on the schematic (stretch) |
-| Supply power, alternating reads and writes at 50 MHz | at most 250 | 247.22 | uW | tt | 247.22 | 247.22 | met on the schematic |
-| Model access time against the transistors' at the same corner | at most 10 | 1.0669 | % | sf | 0.44267 | 1.0669 | met on the schematic |
+| Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 6.0294 | mV | ff, sigma of 30 samples | 5.1819 | 6.0294 | met |
+| Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.49856 | nA | ff | 0.49856 | 0.49856 | met on the schematic |
+| Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.49856 | nA | ff | 0.49856 | 0.49856 | met on the schematic (stretch) |
+| Supply power, alternating reads and writes at 50 MHz | at most 250 | 246.78 | uW | tt | 246.78 | 246.78 | met on the schematic |
+| Model access time against the transistors' at the same corner | at most 10 | 0.95227 | % | ff | 0.14858 | 0.95227 | met on the schematic |
 | March C- controller, self-checking testbench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd, routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst setup slack over the slow and fast corners, 5 % derate | at least 0 | 10.906 | ns | tt | 10.906 | 10.906 | met |
 | Worst hold slack over the slow and fast corners, 5 % derate | at least 0 | 0.207 | ns | tt | 0.207 | 0.207 | met |
-| Every wordline below 10 % of VDD before a write bitline rises or a latch output moves | at least 0 | 5.402 | ns | sf | 5.402 | 7.099 | met on the schematic |
+| Every wordline below 10 % of VDD before a write bitline rises or a latch output moves | at least 0 | 8.436 | ns | ss | 8.436 | 8.857 | met on the schematic |
 | SAE rises exactly once in a read cycle | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| Self-timed write wordline pulse at half swing, inside the high phase | at most 5 | 4.41 | ns | sf | 2.759 | 4.41 | met on the schematic |
+| Self-timed write wordline pulse at half swing, inside the high phase | at most 5 | 4.433 | ns | sf | 2.768 | 4.433 | met on the schematic |
 | The four cells written through the control block and drivers hold their data | at least 4 | 4 | cells | tt | 4 | 4 | met on the schematic |
-| How many times slower than the replica a data cell may discharge and still lie 75 mV (six sigmas at the 10 mV limit and 15 mV of mean offset) below VREF at SAE | at least 1.7 | 2.686 | x | fs temp=105 | 2.686 | 3.321 | met on the schematic |
-| SAE at half swing to the later of a read of 1 and a read of 0 valid at Q | at most 1 | 2.662 | ns | ss temp=105 | 1.03 | 2.662 | missed on the schematic |
-| Sense-amplifier input offset, mean of 30 samples, on the column's own RBL | at least -15, at most 15 | -6.1092 | mV | fs, mean of 30 samples | -6.1092 | 0.4588 | met |
-| VREF away from its settled level as the second of two reads 20 ns apart fires SAE, worse of an all-0 and an all-1 first word | at most 2 | 4.66 | mV | ff | 3.608 | 4.66 | missed on the schematic |
+| How many times slower than the replica a data cell may discharge and still lie 75 mV (six sigmas at the 10 mV limit and 15 mV of mean offset) below VREF at SAE | at least 1.7 | 3.035 | x | fs temp=105 | 3.035 | 4.17 | met on the schematic |
+| SAE at half swing to the later of a read of 1 and a read of 0 valid at Q | at most 1 | 2.519 | ns | ss temp=105 | 0.9619 | 2.519 | missed on the schematic |
+| Sense-amplifier input offset, mean of 30 samples, on the column's own RBL | at least -15, at most 15 | 5.7729 | mV | ff, mean of 30 samples | -4.1827 | 5.7729 | met |
+| VREF away from its settled level as the second of two reads 20 ns apart fires SAE, worse of an all-0 and an all-1 first word | at most 2 | 2.232 | mV | ff | 1.571 | 2.232 | missed on the schematic |
 | Both words of each back-to-back pair read right, 64 bit reads | at least 64 | 64 | bits | tt | 64 | 64 | met on the schematic |
-| Standby current of the whole macro per bit, clock stopped, checkerboard stored | at most 3 | 0.33112 | nA | ff | 0.33112 | 0.33112 | met on the schematic |
-| Standby leakage per bit in the timed model, summed from the block runs at the corner | at most 3 | 0.64658 | nA | sf | 0.014955 | 0.64658 | met on the schematic |
+| Standby current of the whole macro per bit, clock stopped, checkerboard stored | at most 3 | 0.30764 | nA | ff | 0.30764 | 0.30764 | met on the schematic |
+| Standby leakage per bit in the timed model, summed from the block runs at the corner | at most 3 | 0.5037 | nA | sf | 0.015578 | 0.5037 | met on the schematic |
 | One selected cell's read current over the keeper's, RBL at VREF, every sample | at least 5 | 22.358 | x | fs sample 22 | 22.358 | 46.896 | met on the schematic |
 | One selected cell's read current over the keeper's, RBL at VREF, mean minus three sigma | at least 2 | 20.657 | x | fs, 3sigma of 30 samples | 20.657 | 48.838 | met on the schematic |
 | RBL held by the keeper against 17 cells storing 0, precharge off, above VREF plus the 75 mV sense margin, every sample | at least 0 | 248.16 | mV | sf sample 10 | 248.16 | 320.8 | met on the schematic |
+| Supply power, alternating reads and writes at 50 MHz, goal for the drawn macro | at most 200 | 246.78 | uW | tt | 246.78 | 246.78 | missed on the schematic (stretch) |
+| Read access time, goal for the drawn macro | at most 3 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | missed on the schematic (stretch) |
 
-Run: whole CI (.ci/run) on a clean clone of commit ed696e6 with an empty HOME, 2026-12-25, 8 cores, 31.3 minutes, SIGNOFF PASS for signoff/jervale_column.toml and SIGNOFF OPEN for signoff/jervale.toml.
+Run: whole CI (.ci/run) on a clean clone of commit 760ad67 with an empty HOME, 2026-12-26, 8 cores, 37.0 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
-The drawn column passes its own configuration, `signoff/jervale_column.toml`: zero DRC errors in KLayout and Magic, an LVS match, and a read of a 1 and a 0 through its own precharge and sense amplifier at every corner. In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.1 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Two rows are still missed, `sae_to_q` and `vref_recovery`, after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
+Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). The array core assembled from them (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 246.8 uW at tt, under the 250 uW limit and over the 200 uW goal (`doc/power.md`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
 
 ## Known limitations
 
@@ -75,7 +77,7 @@ These findings fail no row and are not mended yet.
 
 - A column reading 0 still discharges RBL most of the way to ground before RWL ends. Ending RWL sooner was measured and bought nothing (`doc/power.md`), because RBL is already near 0.4 V when SAE rises. Firing SAE sooner would help both energy and access: with the drawn replica a read of 0 keeps a weak-cell factor of 3.1 at worst against the 1.7 it needs.
 - The sense amplifier tile is two column pitches wide (7.2 um), so the core holds its amplifiers in two rows, even and odd columns.
-- The model's CLK to valid Q at ss, -40 C is 3.838 ns against 4.02 ns from the whole macro on transistors (`doc/characterisation.md`). Carrying all 16 row drivers on the enables closed a third of the gap, and the rest is not traced. The row `model_agreement` judges access from RWL, which agrees within 1.1 %.
+- The model's CLK to valid Q at ss, -40 C is 3.838 ns against 4.02 ns from the whole macro on transistors (`doc/characterisation.md`). Carrying all 16 row drivers on the enables closed a third of the gap, and the rest is not traced. The row `model_agreement` judges access from RWL, which agrees within 1.0 % (run below). The CLK to Q figures are from the netlists before the periphery tiles were drawn.
 
 ## Pins
 
@@ -165,29 +167,29 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI runs on 8 cores and aims at 30 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 11.3 to 12.6 minutes at each of the five corners (run side by side, with the extracted columns). The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (10.3 minutes), the write-driver fault reruns `model_check` at every corner (13.3 minutes), and the self-test fault reruns `bist_bench` (seconds). With those reruns and `signoff/jervale_column.toml` (about one minute, with its LVS fault), all runs together come to about 162 run minutes, under the 180 that lets a 2-core machine finish inside CI's 120 minutes. The whole of `.ci/run` took 31.3 minutes.
+CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 12.7 to 14.4 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (12.2 minutes), the SAE buffer fault reruns `model_check` at every corner (17.6 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 7.8 run minutes, the core's bench 6.9 of them. All runs together come to about 197 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 197 it needs about 100 minutes of runs). The whole of `.ci/run` took 37.0 minutes.
 
 <!-- budget begin -->
 | Bench | Runs | Run minutes |
 |---|---|---|
-| macro_rw | 5 | 60.6 |
-| read_access | 10 | 17.8 |
-| model_check | 5 | 13.3 |
-| sense_offset | 150 | 12.4 |
-| vref_recovery | 5 | 11.4 |
-| ctrl_timing | 5 | 6.9 |
-| write_margin | 600 | 4.3 |
-| macro_power | 1 | 2.8 |
-| keeper_contention | 150 | 2.7 |
-| hold_snm | 300 | 1.9 |
-| bist_flow | 1 | 1.8 |
-| macro_standby | 1 | 1.0 |
-| array_leakage | 1 | 0.9 |
+| macro_rw | 5 | 66.6 |
+| model_check | 5 | 20.6 |
+| sense_offset | 150 | 16.3 |
+| ctrl_timing | 5 | 13.1 |
+| vref_recovery | 5 | 13.0 |
+| read_access | 10 | 12.2 |
+| write_margin | 600 | 4.1 |
+| macro_power | 1 | 3.8 |
+| keeper_contention | 150 | 2.8 |
+| bist_flow | 1 | 2.4 |
+| hold_snm | 300 | 1.8 |
+| macro_standby | 1 | 1.8 |
+| array_leakage | 1 | 1.1 |
 | bist_bench | 1 | 0.0 |
 | bist_reset | 1 | 0.0 |
-| all benches | 1236 | 137.8 |
-| check spec, wall clock | | 18.2 |
-| check faults, wall clock | | 10.3 |
+| all benches | 1236 | 159.8 |
+| check spec, wall clock | | 21.3 |
+| check faults, wall clock | | 12.3 |
 
-Run: whole CI (.ci/run) on a clean clone of commit ed696e6 with an empty HOME, 2026-12-25, 8 cores, 31.3 minutes, SIGNOFF PASS for signoff/jervale_column.toml and SIGNOFF OPEN for signoff/jervale.toml.
+Run: whole CI (.ci/run) on a clean clone of commit 760ad67 with an empty HOME, 2026-12-26, 8 cores, 37.0 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- budget end -->
