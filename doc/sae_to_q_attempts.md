@@ -32,7 +32,7 @@ Attempt 11 is the design in `cells/jervale_sense.spice`. `read_access` on the ex
 
 Part of the gain in read access is not the tile's: the replica and control block changed at the same time, and RWL to SAE is now 0.57 ns at ss, 105 C. The same run with the tile before (a scratch copy of the configuration pointing at that tile's column and schematic, 01:53 UTC) gives 3.234 ns of access and 2.66 ns of SAE to Q, so the tile's own share is 0.14 ns of each. The stage table shows where the time goes: OUTL reaches half swing 1.41 ns after SAE and 10 % of VDD only at 2.92 ns, because the whole fall of OUTL runs through the 0.42/0.5 tail. One gate after OUTL is worth little while OUTL itself takes 1.5 ns to go from half swing to low.
 
-Those runs had the replica column as a schematic. Once its drawn extraction was listed (02:38 UTC, `read_access --corner ss,tt`), SAE comes later, because RWLD and the replica bitline carry their drawn wire, and read access at ss, 105 C is 3.434 ns with SAE to Q at 2.519 ns. The replica still leaves a read of 0 a weak-cell factor of 3.1 at worst against the 1.7 it needs, so there is room to fire SAE sooner.
+Those runs had the replica column as a schematic. Once its drawn extraction was listed (02:38 UTC, `read_access --corner ss,tt`), SAE comes later, because RWLD and the replica bitline carry their drawn wire, and read access at ss, 105 C is 3.434 ns with SAE to Q at 2.519 ns. The replica still leaves a read of 0 a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs, so there is room to fire SAE sooner.
 
 ## Why 1.0 ns is out of reach here
 
