@@ -34,27 +34,24 @@ def supplies(groups):
     return " ".join(f"VDD_{name.upper()}" for name in groups.values())
 
 
-def split_level(text, groups, passed=None):
+def split_level(text, groups, below=None):
     """A typed level with one supply port for each block group after VSS.
 
-    Its instances of the groups move to their group's supply; the instance of
-    the level below, named by passed, hands that level's supplies on.
+    Its instances of the groups move to their group's supply. below names the
+    instance of the level beneath and that level's groups, whose supplies it hands on.
     """
-    own = dict(groups)
-    if passed:
-        own[passed[0]] = None
-    everything = {**groups, **(passed[1] if passed else {})}
+    below_prefix, below_groups = below or (None, {})
     if "+ VREF VDD VSS\n" not in text:
         raise ValueError("the level's port list does not end in VREF VDD VSS")
-    text = text.replace("+ VREF VDD VSS\n", f"+ VREF VDD VSS {supplies(everything)}\n", 1)
+    text = text.replace("+ VREF VDD VSS\n", f"+ VREF VDD VSS {supplies({**groups, **below_groups})}\n", 1)
     blocks = re.split(r"\n(?=X)", text)
     for index, block in enumerate(blocks):
-        for prefix, name in own.items():
+        if below_prefix and re.match(rf"{below_prefix}\s", block):
+            blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD VSS {supplies(below_groups)} \1", block)
+            continue
+        for prefix, name in groups.items():
             if re.match(rf"{prefix}\d*\s", block):
-                if name is None:
-                    blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD VSS {supplies(passed[1])} \1", block)
-                else:
-                    blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD_{name.upper()} VSS \1", block)
+                blocks[index] = re.sub(r" VDD VSS (jervale_\w+)", rf" VDD_{name.upper()} VSS \1", block)
                 break
     left = [block.split()[0] for block in blocks if block.startswith("X") and " VDD VSS jervale_" in block]
     if left:
