@@ -12,8 +12,9 @@ schematic, and rows 18 to 22 from a review of the plan for the drawn column,
 the model and the self-test logic. Rows 23 to 25 were met while the model,
 the self-test bench and the drawn sense tile were built. Rows 26 to 30 come
 from a review of the plan for the drawn macro, given the landed netlists,
-layouts and records of commit 281ad10, and row 31 was met while the power
-levers were measured.
+layouts and records of commit 281ad10, row 31 was met while the power
+levers were measured, and row 32 concerns datasheet statements that the
+current netlists no longer bear out.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +373,10 @@ levers were measured.
      - ``wordlines_low_first`` at every corner: -3.5 to -4.7 ns with the feet
        on the write pulse, 8.37 ns at worst with WDEN (``ctrl_timing`` run
        outside CI, Supply power by block).
+   * - 32
+     - Datasheet statements the current netlists break: supply power on the
+       drawn core, WE setup after a read, the energy split, the standby
+       inputs.
+     - serious
+     - Each names its netlists; failing cases say so.
+     - Nothing in CI yet.

@@ -22,6 +22,7 @@ set_timing_derate -late 1.05
 # schematic periphery (characterise/results/setup_hold.json, 2026-12-25).
 # Setup is worst at ss; hold is negative at every corner, and the largest
 # value is taken.
+# From before the data latches moved into the write columns: WE's setup fails a write after a read.
 set macro_setup_ns(we) 1.731
 set macro_setup_ns(a) 0.178
 set macro_setup_ns(d) 0.207

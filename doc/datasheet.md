@@ -2,7 +2,7 @@
 
 Jervale is a 256-bit static memory, 16 words of 16 bits, on SKY130 at 1.8 V. It does one read or one write in every cycle of a 50 MHz clock and keeps its data with the clock stopped. The bit cell is an 8T cell with its own read port (two NMOS on a separate read bitline), so a read never disturbs the stored value. The macro is self-timed inside the clock's high phase: a write wordline pulse ends itself, and a replica column fires the sense amplifiers. The sense reference VREF is a DC level that the system supplies.
 
-Every figure below says where it comes from: the extracted column (drawn and extracted with Magic, capacitance only) with the control block, decoder, wordline drivers, write drivers and replica column as schematics, the schematic alone, or the timed model. Nothing here is measured on silicon.
+Every figure below says where it comes from: the extracted column (drawn and extracted with Magic, capacitance only) with the control block, decoder, wordline drivers, write drivers and replica column as schematics, the drawn tiles' extractions joined by the typed core level where a row says so, the schematic alone, or the timed model. Nothing here is measured on silicon.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ VREF must come from a source of at most 5 kOhm. Above that, VREF has not recover
 
 CLK low is the precharge phase. The read bitlines are precharged, both write bitlines are held high, the sense amplifiers are reset and the input latches are transparent. CLK rising closes the latches. In a write (WE = 1) the write driver pulls one write bitline of each column low and the selected write wordline pulses for 2.8 to 4.4 ns, ended by an internal delay. In a read (WE = 0) the selected read wordline rises, the replica column times the bitline discharge, and SAE fires the 16 sense amplifiers against VREF once. Q changes only in a read and then holds its value. Precharge starts after CLK falls, once every wordline is low.
 
-Note that the data latches open only in a precharge phase during which WE is high. A write that follows a read therefore needs WE set up well before CLK, which is why WE has the longest setup time below.
+Note that the data latches open only in a precharge phase during which WE is high. A write that follows a read therefore needs WE well before CLK, longer than the WE setup of the table below (Setup and hold).
 
 ```
  cycle          |<--------- write word 3 -------->|<--------- read word 3 --------->|
@@ -59,7 +59,7 @@ Note that the data latches open only in a precharge phase during which WE is hig
                                                  |<--tCQ-->|
 ```
 
-The inputs may change at any time outside the window from tsu before CLK rising to th after it. A flip-flop clocked by CLK that launches them 0.3 ns after the edge meets the hold time at every corner.
+Drive the inputs from flip-flops clocked by CLK: launched 0.3 ns after the edge, as in the whole-macro benches (`macro_rw` at every corner in CI), they meet the hold time and every bit is written and read right. Inputs that change later in the cycle are not covered (Setup and hold).
 
 ## Recommended operating conditions
 
@@ -88,7 +88,7 @@ Minimum and maximum are over the five process corners of the table below, each a
 
 The Source column names the netlist and the run of each figure:
 
-- CI: the last whole CI run, `.ci/run` on a clean clone of commit ed696e6, 2026-12-25.
+- CI: the whole CI run `.ci/run` on a clean clone of commit ed696e6, 2026-12-25; CI of 760ad67 is the whole CI run on a clean clone of that commit, 2026-12-26.
 - Char: the characterisation record `doc/characterisation.md` (`make datasheet`), whose every section names its command, date and commit.
 - Extracted: the drawn and extracted column, with the control block, decoder, wordline drivers, write drivers and replica column as schematics.
 - Schematic: schematic netlists only.
@@ -113,6 +113,8 @@ The shortest period was found by bisection on eight cycles that write opposite d
 
 Times are from the input crossing half of VDD to CLK crossing half of VDD, on the schematic control block, decoder and drivers (Char). Setup is counted before CLK rising and hold after it, so a negative hold means the input may already change before the edge.
 
+The table is from the characterisation made before the data latches moved into the write columns, and its WE setup does not hold for a write that follows a read: with WE at the table's setup such a write stores the previous data (failing) at tt and at ss, -40 C. It has not been run again on the current netlists.
+
 | Parameter | Min (worst) | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
 | WE setup | 1.73 | 0.326 | 1.73 | 0.093 | 1.38 | 1.41 | ns |
@@ -128,20 +130,23 @@ The worst column is the largest setup and the largest hold over the corners. WE'
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply power, alternating reads and writes at 50 MHz | tt (the specification allows 250 uW) | | 247.2 | | uW | CI, extracted |
+| Supply power, alternating reads and writes at 50 MHz | tt (the specification allows 250 uW), drawn tiles' extractions joined by the typed core level | | 246.8 | | uW | CI of 760ad67 |
+| Supply power, alternating reads and writes at 50 MHz | tt, the array core as its own flat extraction (the core as drawn) | | over 250 (failing) | | uW | not run in CI |
 | Supply power, alternating reads and writes at 50 MHz | every corner | 195.0 | 247.2 | 313.0 | uW | Char, extracted |
-| Energy of a read | every corner, 50 MHz | 5.50 | 6.96 | 8.78 | pJ | Char, extracted |
-| Energy of a write | every corner, 50 MHz | 2.30 | 2.93 | 3.74 | pJ | Char, extracted |
-| Standby current of the macro, per bit | ff, 105 C, 1.98 V, clock stopped | | | 0.331 | nA | CI, extracted |
+| Energy of a read | every corner, 50 MHz, earlier write drivers | 5.50 | 6.96 | 8.78 | pJ | Char, extracted |
+| Energy of a write | every corner, 50 MHz, earlier write drivers | 2.30 | 2.93 | 3.74 | pJ | Char, extracted |
+| Standby current of the macro, per bit | ff, 105 C, 1.98 V, clock stopped low, every input low | | | 0.331 | nA | CI, extracted |
 | Standby leakage of the array, per bit | ff, 105 C, 1.98 V, bitlines precharged, wordlines low | | | 0.488 | nA | CI, extracted |
 
-The energy of a cycle is the supply energy from one CLK rising edge to the next, so it includes the precharge that follows the access and 20 ns of standby current. It was taken over seven reads and seven writes with 16-bit LFSR data, each read returning the word just written. A read costs more than twice a write because the 16 sense amplifiers fire and every column reading 0 discharges its read bitline most of the way to ground. The 50 MHz power at tt from these runs (247.2 uW) equals the CI figure for the same schedule.
+The energy of a cycle is the supply energy from one CLK rising edge to the next, so it includes the precharge that follows the access and 20 ns of standby current. It was taken over seven reads and seven writes with 16-bit LFSR data, each read returning the word just written. The two energy rows are from the write drivers before they kept the last data on the latched WE. With those drivers a read cost more than twice a write, because the 16 sense amplifiers fire and every column reading 0 discharges its read bitline most of the way to ground. Now a write's data reach the write bitlines in the precharge before it, inside the read's cycle, so part of a write's energy falls in the read's cycle; the split has not been run again. The 50 MHz power at tt from these runs (247.2 uW) equals the figure of the CI run of ed696e6 for the same schedule.
+
+The 246.8 uW row joins the drawn tiles' extractions through the typed core level, whose wires between tiles are estimates; no CI bench runs the drawn core's flat extraction yet (`core_layout` in `signoff/pending`).
 
 The highest mean power is at ff, 105 C, 1.98 V (313 uW). The specification's 250 uW limit applies at typical only.
 
 ### Standby current against temperature
 
-The whole macro with the clock stopped and a checkerboard stored draws the currents below from VDD, for all 256 bits (Char, extracted, macro_standby). VREF draws about 3 fA and is not included.
+The whole macro with the clock stopped low, every input low and a checkerboard stored draws the currents below from VDD, for all 256 bits (Char, extracted, macro_standby). VREF draws about 3 fA and is not included.
 
 | Corner, supply | -40 C | 0 C | 27 C | 55 C | 85 C | 105 C | Unit |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +155,7 @@ The whole macro with the clock stopped and a checkerboard stored draws the curre
 | ff, 1.8 V | no result | no result | 6.18 | 11.3 | 32.9 | 76.2 | nA |
 | ff, 1.98 V | no result | no result | 7.14 | 12.8 | 37.5 | 84.8 | nA |
 
-The worst case, ff at 105 C and 1.98 V, is 0.331 nA a bit against the specification's 3 nA (and the CI row gives the same figure). Below about 55 C the current hardly changes with temperature. The runs marked "no result" did not finish their operating point: ngspice was still in gmin stepping after 4 to 13 minutes, when they were stopped. They are the cold end at the fast corner and tt at -40 C, 1.8 V, where leakage is lowest, and they were not made again.
+The worst case, ff at 105 C and 1.98 V, is 0.331 nA a bit against the specification's 3 nA (and the CI row gives the same figure). Other input states, such as the clock stopped low after a write with WE high and D at the last data, were not run. Below about 55 C the current hardly changes with temperature. The runs marked "no result" did not finish their operating point: ngspice was still in gmin stepping after 4 to 13 minutes, when they were stopped. They are the cold end at the fast corner and tt at -40 C, 1.8 V, where leakage is lowest, and they were not made again.
 
 ![Standby current of the macro against temperature](standby_current.png)
 

@@ -80,4 +80,4 @@ At commit acf79b5, every tile but the control block, predecoders and dummy wordl
 | Decoder | 4.4 |
 | Total | 246.8 |
 
-The 200 uW goal is not met, and the margin under the 250 uW limit is 3.2 uW. The columns (115 uW) and the SAE buffer (about 20 uW) are most of what is left, and both are set by the sense amplifier. The next lever is SAE itself: with the drawn replica a read of 0 keeps a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs, so SAE, and with it the end of RWL, could come about a third sooner, which would shorten the swing of every RBL reading 0.
+The 200 uW goal is not met, and on these netlists, with wire estimates between the tiles, the margin under the 250 uW limit is 3.2 uW; the drawn core's flat extraction is not in this split (`core_layout` in `signoff/pending`). The columns (115 uW) and the SAE buffer (about 20 uW) are most of what is left, and both are set by the sense amplifier. The next lever is SAE itself: with the drawn replica a read of 0 keeps a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs, so SAE, and with it the end of RWL, could come about a third sooner, which would shorten the swing of every RBL reading 0.
