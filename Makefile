@@ -15,7 +15,7 @@ GENERATED := cells/jervale_macro.spice \
 	benches/vref_recovery.sp \
 	benches/macro_standby.sp
 
-.PHONY: all build layout check-generated sim test test-unit signoff crossings doe clean FORCE
+.PHONY: all build layout implants check-generated sim test test-unit signoff crossings doe clean FORCE
 
 all: build layout
 
@@ -39,6 +39,13 @@ LAYOUT_SCRIPTS := layout/jervale_column.py layout/rowtile.py layout/wcol.py layo
 layout: FORCE
 	@for script in $(LAYOUT_SCRIPTS); do echo "$(LAYOUT_PYTHON) $$script"; $(LAYOUT_PYTHON) $$script || exit 1; done
 
+# the kit's implant enclosure (nsd.5a, psd.5a) and p+ tap to n-well (diff/tap.11) rules, which
+# signoff's decks leave out, on every drawn tile and the core
+DRAWN_GDS := $(foreach cell,jervale_column jervale_rowtile jervale_wcol jervale_replica jervale_core,build/gds/$(cell).gds)
+
+implants: layout
+	$(LAYOUT_PYTHON) layout/implant_check.py $(DRAWN_GDS)
+
 # whole macro, march at typical
 sim: build layout
 	$(SIGNOFF) sim $(CONFIG) macro_rw --corner tt
@@ -58,7 +65,7 @@ check-generated: build
 	fi
 	$(PYTHON) -m doe check
 
-test: check-generated test-unit signoff
+test: check-generated test-unit implants signoff
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: build layout

@@ -13,8 +13,10 @@ the model and the self-test logic. Rows 23 to 25 were met while the model,
 the self-test bench and the drawn sense tile were built. Rows 26 to 30 come
 from a review of the plan for the drawn macro, given the landed netlists,
 layouts and records of commit 281ad10, row 31 was met while the power
-levers were measured, and row 32 concerns datasheet statements that the
-current netlists no longer bear out.
+levers were measured, row 32 concerns datasheet statements that the
+current netlists no longer bear out, and row 33 comes from a run of the kit's
+implant and tap rules, which signoff's decks leave out, on the landed tiles
+and core.
 
 .. list-table::
    :header-rows: 1
@@ -380,3 +382,13 @@ current netlists no longer bear out.
      - serious
      - Each names its netlists; failing cases say so.
      - Nothing in CI yet.
+   * - 33
+     - Three of the kit's rules that signoff's decks hold none of: the write
+       column's implants enclosed its left-edge diffusion and tap by 0.12 and
+       0.09 um (nsd.5a, psd.5a, 0.125), and its tap strip stood 0.125 um from
+       the stack's n-well in the core (diff/tap.11, 0.13).
+     - moderate
+     - Both start 0.125 um from the left edge and the tap strip 0.13 um from
+       the bottom edge.
+     - ``make implants`` (``layout/implant_check.py``) on every tile and the
+       core, in ``make test``; its tests in ``tests/test_implant_check.py``.

@@ -23,8 +23,9 @@ VSS_LOW_Y, WDEN_Y, VDD_Y, PRED_Y, PREDB_Y, VSS_HIGH_Y = 0.27, 1.96, 4.535, 6.495
 RAIL_HALF, LINE_HALF = 0.16, 0.115
 WDEN_INSET = 0.07
 
-# substrate tap under the bottom VSS rail, for the driver NMOS between two n-wells
-TAP_BAND = (0.125, 0.415)
+# substrate tap under the bottom VSS rail, for the driver NMOS between two n-wells; 0.13 above the
+# bottom edge, where the cell stack's top row brings its n-well (diff/tap.11)
+TAP_BAND = (0.13, 0.415)
 
 # write driver NMOS, one diffusion of 1.0 um fingers: XMFN, XMAN1 and XMBN1 as two fingers each, then XMIN
 DRIVER_N = (0.685, 1.685)
@@ -111,7 +112,7 @@ def driver_nmos(d, npc):
     # contact centres and gate left edges along the strip
     cx = [snap(0.265 + 0.43 * k) for k in range(8)]
     gx = [snap(0.405 + 0.43 * k) for k in range(7)]
-    box(d, DIFF, 0.12, bottom, 3.42, top)
+    box(d, DIFF, 0.125, bottom, 3.42, top)  # nsdm starts at the left edge, 0.125 out (nsd.5a)
     for x in gx[:6]:
         gate(d, x, bottom - 0.13, top + 0.11)
     for x in cx:
@@ -257,7 +258,7 @@ def latch(d, npc):
     box(d, DIFF, x0, n_bottom, end, n_top)
 
     # butted substrate tap at the left end of the NMOS row, reaching up under the VSS rail
-    box(d, TAP, 0.09, n_bottom, x0, n_top)
+    box(d, TAP, 0.125, n_bottom, x0, n_top)  # psdm starts at the left edge, 0.125 out (psd.5a)
     box(d, PSDM, 0, n_bottom - 0.125, x0, n_top + 0.125)
     box(d, NSDM, x0, n_bottom - 0.125, WIDTH, n_top + 0.125)
 

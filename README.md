@@ -69,7 +69,7 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 Run: whole CI (.ci/run) on a clean clone of commit c04b9bc with an empty HOME, 2026-12-26, 8 cores, 40.1 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
-Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). The array core assembled from them (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 246.8 uW at tt on the drawn tiles' extractions joined by the typed core level, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
+Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). Signoff's decks leave out three of the kit's rules, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` finds none of them broken in these tiles or the core in the CI run below. The array core assembled from the tiles (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 246.8 uW at tt on the drawn tiles' extractions joined by the typed core level, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
 
 ## Known limitations
 
@@ -131,7 +131,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws every tile, prints the open items in `signoff/pending`, and then runs `signoff run` whole on each drawn tile's configuration and the core's (`signoff/jervale_column.toml`, `jervale_rowtile.toml`, `jervale_wcol.toml`, `jervale_replica.toml`, `jervale_core.toml`) and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
+`make test` regenerates the typed-out netlists and stimuli and checks that they equal the committed ones, runs the unit tests of the DOE flow and of every measurement (`tests/`, `doe/tests/`), draws every tile, checks the three implant and tap rules that signoff's decks leave out (`make implants`), prints the open items in `signoff/pending`, and then runs `signoff run` whole on each drawn tile's configuration and the core's (`signoff/jervale_column.toml`, `jervale_rowtile.toml`, `jervale_wcol.toml`, `jervale_replica.toml`, `jervale_core.toml`) and on `signoff/jervale.toml`. CI (`.ci/run`) installs what is missing and calls `make test`.
 
 | Target | What it does |
 |---|---|
@@ -139,6 +139,7 @@ make test
 | `make test` | everything CI runs |
 | `make test-unit` | the Python tests alone |
 | `make layout` | every drawn tile, under `build/gds/` |
+| `make implants` | the kit's nsd.5a, psd.5a and diff/tap.11 on every drawn tile and the core (`layout/implant_check.py`), which neither of signoff's decks holds; fails on any violation |
 | `make crossings` | each block's shortest bench at the corner crossings that CI leaves out, recorded in `doc/crossings.md` (outside CI) |
 | `make doe` | the DOE-ILP flow on the sized cell, then applies its choice to `cells/jervale_bitcell.spice` (6.5 minutes with its default of two ngspice processes; not timed with more) |
 | `make bist` | the March C- controller against the timed model with every planted memory fault, and its reset test, in Icarus |
@@ -153,7 +154,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file; `jervale_macro.spice`, `jervale_core.spice` and `jervale_array.spice` are typed out by `cells/gen_macro.py` |
-| `layout/` | `klayout.db` scripts of the drawn tiles (the bit cell and cell stack, the precharge and keeper, the sense amplifier, the column, the row tile, the write column and the replica column) and the core's assembly |
+| `layout/` | `klayout.db` scripts of the drawn tiles (the bit cell and cell stack, the precharge and keeper, the sense amplifier, the column, the row tile, the write column and the replica column) and the core's assembly, and `implant_check.py`, the implant and tap rules that signoff's decks leave out |
 | `benches/` | plain ngspice testbenches, one a figure of the specification; the stimuli `*_stimulus.inc` are typed out by `measure/march.py`, and `vref_recovery.sp` and `macro_standby.sp` by `benches/gen_decks.py`; `benches/sizing/` holds the cell sizing runs, `benches/power_split.py` splits the supply power of the whole macro by block group, and `benches/crossings.py` runs the crossings outside CI |
 | `measure/` | post-processors that turn a bench's waveforms into figures |
 | `model/` | the timed real-number SystemVerilog model of the macro (`doc/model.md`); `benches/model_check/` gives it its parameters at each corner and compares it with the transistors |

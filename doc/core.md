@@ -70,7 +70,7 @@ The cell stacks' supply (VDDA in the architecture) is not separated yet, because
 
 ## Seams
 
-KLayout's deck (one thread) and Magic's full rules find no error in the assembly, and netgen matches it to `cells/jervale_core.spice` with the tiles' own schematics. The seam findings along the way are in the failure notes: met3 bends that lost their corners, the replica's VSS reached only through the substrate, and the write drivers' NMOS out of reach of a substrate tap (mended in the write column). The same DRC can be run on a scratch GDS with the command lines that signoff writes under `build/signoff/jervale_core/drc/`, for example
+KLayout's deck (one thread) and Magic's full rules find no error in the assembly, and netgen matches it to `cells/jervale_core.spice` with the tiles' own schematics. Neither deck holds the kit's implant enclosure of diffusion and tap (nsd.5a, psd.5a) or its p+ tap to n-well space (diff/tap.11); `make implants` checks those three on the core and on each tile with `layout/implant_check.py`, which judges every outer edge of merged diffusion and tap, so a butted tap's seam is exempt. The seam findings along the way are in the failure notes: met3 bends that lost their corners, the replica's VSS reached only through the substrate, and the write drivers' NMOS out of reach of a substrate tap (mended in the write column). The same DRC can be run on a scratch GDS with the command lines that signoff writes under `build/signoff/jervale_core/drc/`, for example
 
 ```
 cd build/signoff/jervale_core/drc && klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \

@@ -45,13 +45,13 @@ Met3 and above are empty. The bottom edge carries met2 only at WBL, VSS and WBLB
 
 ## Seams
 
-At the bottom edge the tile meets the top row of the stack, whose n-well (on VDDA) reaches the seam, so the tile has no n-well within 3.30 um of that edge and its driver NMOS starts 0.685 um up. Between the two n-wells that NMOS would be more than 15 um from any substrate tap in a row of 16 tiles, so a tap strip runs under the lower VSS rail, and its p implant meets the top cell's own at the seam over x 0.87 to 2.99 (failure note "Write column: no substrate tap between the two n-wells"). At the sides the rails and lines join their neighbours', and everything else keeps at least half a spacing from the edge. Every PMOS diffusion lies between x 0.18 and 3.42, so the tile is clean alone, where its n-well ends at the tile edge.
+At the bottom edge the tile meets the top row of the stack, whose n-well (on VDDA) reaches the seam, so the tile has no n-well within 3.30 um of that edge and its driver NMOS starts 0.685 um up. Between the two n-wells that NMOS would be more than 15 um from any substrate tap in a row of 16 tiles, so a tap strip runs under the lower VSS rail, and its p implant meets the top cell's own at the seam over x 0.87 to 2.99 (failure note "Write column: no substrate tap between the two n-wells"). At the sides the rails and lines join their neighbours', and everything else keeps at least half a spacing from the edge. The driver NMOS diffusion and the butted tap of the latch NMOS row start 0.125 um in from the left edge, where their implants start, so that each implant encloses them by the kit's 0.125 um (nsd.5a, psd.5a) in the tile alone and in the leftmost column of the core, and the tap strip starts 0.13 um above the bottom edge, the least space from a p+ tap to the n-well that the cell stack's top row brings to the seam (diff/tap.11). Every PMOS diffusion lies between x 0.18 and 3.42, so the tile is clean alone, where its n-well ends at the tile edge.
 
 The seams were proven on a scratch assembly (not committed) of 16 columns, each a precharge tile, a cell stack and a write column at 3.6 um pitch, with the replica column right of the last one, at the core's heights. KLayout's deck (one thread) and Magic's full rules, latch-up rules included, found no error in it. The same assembly with the tile as first drawn, without the tap strip, gave 73 of Magic's LU.2. The sense rows were left out, because their tiles are being redrawn.
 
 ## Verification
 
-`signoff/jervale_wcol.toml` checks the tile alone: DRC in KLayout and Magic, LVS, its extraction, and the bench `benches/wcol_write.sp` at all five corners. The bench drives D, PRED, PREDB and WDEN through 1 kOhm with 0.1 ns edges. WDEN rises while PRED is high and stays up through both writes. D rises while PRED is high, PRED falls, D falls again, and only then does the cell's WWL pulse, so a 1 is written only if the latch held it. PRED then opens again with D low, the bitlines swap while WWL is low, and the second write stores the 0. The cell is word 0 of 16 cells from `cells/jervale_bitcell.spice`, at the far end of each write bitline. The bitline wire is estimated as 49 um of met2 (the stack's height) at 0.2 fF/um, 4.9 fF at each end, with 45 Ohm between.
+`signoff/jervale_wcol.toml` checks the tile alone: DRC in KLayout and Magic, LVS, its extraction, and the bench `benches/wcol_write.sp` at all five corners. Three of the kit's rules are in neither of signoff's decks, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` runs `layout/implant_check.py` for them on this tile, the other drawn tiles and the core. The bench drives D, PRED, PREDB and WDEN through 1 kOhm with 0.1 ns edges. WDEN rises while PRED is high and stays up through both writes. D rises while PRED is high, PRED falls, D falls again, and only then does the cell's WWL pulse, so a 1 is written only if the latch held it. PRED then opens again with D low, the bitlines swap while WWL is low, and the second write stores the 0. The cell is word 0 of 16 cells from `cells/jervale_bitcell.spice`, at the far end of each write bitline. The bitline wire is estimated as 49 um of met2 (the stack's height) at 0.2 fF/um, 4.9 fF at each end, with 45 Ohm between.
 
 | Run | Result |
 |---|---|
