@@ -42,7 +42,7 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 | Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 6.0294 | mV | ff, sigma of 30 samples | 5.1819 | 6.0294 | met |
 | Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.49856 | nA | ff | 0.49856 | 0.49856 | met on the schematic |
 | Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.49856 | nA | ff | 0.49856 | 0.49856 | met on the schematic (stretch) |
-| Supply power, alternating reads and writes at 50 MHz | at most 250 | 246.78 | uW | tt | 246.78 | 246.78 | met on the schematic |
+| Supply power, alternating reads and writes at 50 MHz | at most 250 | 247.42 | uW | tt | 247.42 | 247.42 | met on the schematic |
 | Model access time against the transistors' at the same corner | at most 10 | 0.95227 | % | ff | 0.14858 | 0.95227 | met on the schematic |
 | March C- controller, self-checking testbench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -63,13 +63,13 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 | One selected cell's read current over the keeper's, RBL at VREF, every sample | at least 5 | 22.358 | x | fs sample 22 | 22.358 | 46.896 | met on the schematic |
 | One selected cell's read current over the keeper's, RBL at VREF, mean minus three sigma | at least 2 | 20.657 | x | fs, 3sigma of 30 samples | 20.657 | 48.838 | met on the schematic |
 | RBL held by the keeper against 17 cells storing 0, precharge off, above VREF plus the 75 mV sense margin, every sample | at least 0 | 248.16 | mV | sf sample 10 | 248.16 | 320.8 | met on the schematic |
-| Supply power, alternating reads and writes at 50 MHz, goal for the drawn macro | at most 200 | 246.78 | uW | tt | 246.78 | 246.78 | missed on the schematic (stretch) |
+| Supply power, alternating reads and writes at 50 MHz, goal for the drawn macro | at most 200 | 247.42 | uW | tt | 247.42 | 247.42 | missed on the schematic (stretch) |
 | Read access time, goal for the drawn macro | at most 3 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | missed on the schematic (stretch) |
 
-Run: whole CI (.ci/run) on a clean clone of commit c04b9bc with an empty HOME, 2026-12-26, 8 cores, 40.1 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
+Run: whole CI (.ci/run) on a clean clone of commit 1a85eb5 with an empty HOME, 2026-12-27, 8 cores, 67.7 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
-Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). Signoff's decks leave out three of the kit's rules, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` finds none of them broken in these tiles or the core in the CI run below. The array core assembled from the tiles (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 246.8 uW at tt on the drawn tiles' extractions joined by the typed core level, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
+Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). Signoff's decks leave out three of the kit's rules, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` finds none of them broken in these tiles or the core in the CI run below. The array core assembled from the tiles (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 247.4 uW at tt on the drawn tiles' extractions joined by the typed core level, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
 
 ## Known limitations
 
@@ -168,29 +168,29 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 12.6 to 13.6 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (11.1 minutes), the SAE buffer fault reruns `model_check` at every corner (20.0 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 10.0 run minutes, the core's bench 8.2 of them. All runs together come to about 215 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 215 it needs about 108 minutes of runs). The whole of `.ci/run` took 40.1 minutes.
+CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 20.1 to 22.2 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (18.8 minutes), the SAE buffer fault reruns `model_check` at every corner (36.8 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 14.0 run minutes, the core's bench 12.2 of them. All runs together come to about 380 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 380 it needs about 190 minutes of runs). The same 1,236 bench runs took 174.0 run minutes, 1.78 times fewer, in the clean-clone run of commit c04b9bc on 2026-12-26; the two commits differ in the write column's layout by edges of 5 to 35 nm, and what slowed this run was not measured. The whole of `.ci/run` took 67.7 minutes, over the 45 that CI aims at.
 
 <!-- budget begin -->
 | Bench | Runs | Run minutes |
 |---|---|---|
-| macro_rw | 5 | 65.1 |
-| model_check | 5 | 28.3 |
-| ctrl_timing | 5 | 18.7 |
-| read_access | 10 | 15.8 |
-| vref_recovery | 5 | 13.6 |
-| sense_offset | 150 | 12.9 |
-| write_margin | 600 | 4.6 |
-| macro_power | 1 | 3.7 |
-| macro_standby | 1 | 3.4 |
-| keeper_contention | 150 | 2.4 |
-| bist_flow | 1 | 2.3 |
-| hold_snm | 300 | 1.7 |
-| array_leakage | 1 | 1.4 |
-| bist_bench | 1 | 0.0 |
+| macro_rw | 5 | 105.1 |
+| model_check | 5 | 52.9 |
+| ctrl_timing | 5 | 34.8 |
+| sense_offset | 150 | 31.0 |
+| read_access | 10 | 27.9 |
+| vref_recovery | 5 | 24.6 |
+| write_margin | 600 | 7.2 |
+| macro_standby | 1 | 6.1 |
+| macro_power | 1 | 5.8 |
+| keeper_contention | 150 | 5.5 |
+| bist_flow | 1 | 4.4 |
+| hold_snm | 300 | 3.0 |
+| array_leakage | 1 | 2.2 |
+| bist_bench | 1 | 0.1 |
 | bist_reset | 1 | 0.0 |
-| all benches | 1236 | 174.0 |
-| check spec, wall clock | | 23.9 |
-| check faults, wall clock | | 11.6 |
+| all benches | 1236 | 310.5 |
+| check spec, wall clock | | 41.1 |
+| check faults, wall clock | | 21.0 |
 
-Run: whole CI (.ci/run) on a clean clone of commit c04b9bc with an empty HOME, 2026-12-26, 8 cores, 40.1 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
+Run: whole CI (.ci/run) on a clean clone of commit 1a85eb5 with an empty HOME, 2026-12-27, 8 cores, 67.7 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- budget end -->

@@ -88,7 +88,7 @@ Minimum and maximum are over the five process corners of the table below, each a
 
 The Source column names the netlist and the run of each figure:
 
-- CI: the whole CI run `.ci/run` on a clean clone of commit ed696e6, 2026-12-25; CI of 760ad67 is the whole CI run on a clean clone of that commit, 2026-12-26.
+- CI: the whole CI run `.ci/run` on a clean clone of commit ed696e6, 2026-12-25; CI of 760ad67 and CI of 1a85eb5 are the whole CI runs on clean clones of those commits, 2026-12-26 and 2026-12-27.
 - Char: the characterisation record `doc/characterisation.md` (`make datasheet`), whose every section names its command, date and commit.
 - Extracted: the drawn and extracted column, with the control block, decoder, wordline drivers, write drivers and replica column as schematics.
 - Schematic: schematic netlists only.
@@ -130,7 +130,7 @@ The worst column is the largest setup and the largest hold over the corners. WE'
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply power, alternating reads and writes at 50 MHz | tt (the specification allows 250 uW), drawn tiles' extractions joined by the typed core level | | 246.8 | | uW | CI of 760ad67 |
+| Supply power, alternating reads and writes at 50 MHz | tt (the specification allows 250 uW), drawn tiles' extractions joined by the typed core level | | 247.4 | | uW | CI of 1a85eb5 |
 | Supply power, alternating reads and writes at 50 MHz | tt, the array core as its own flat extraction (the core as drawn) | | over 250 (failing) | | uW | not run in CI |
 | Supply power, alternating reads and writes at 50 MHz | every corner | 195.0 | 247.2 | 313.0 | uW | Char, extracted |
 | Energy of a read | every corner, 50 MHz, earlier write drivers | 5.50 | 6.96 | 8.78 | pJ | Char, extracted |
@@ -140,7 +140,7 @@ The worst column is the largest setup and the largest hold over the corners. WE'
 
 The energy of a cycle is the supply energy from one CLK rising edge to the next, so it includes the precharge that follows the access and 20 ns of standby current. It was taken over seven reads and seven writes with 16-bit LFSR data, each read returning the word just written. The two energy rows are from the write drivers before they kept the last data on the latched WE. With those drivers a read cost more than twice a write, because the 16 sense amplifiers fire and every column reading 0 discharges its read bitline most of the way to ground. Now a write's data reach the write bitlines in the precharge before it, inside the read's cycle, so part of a write's energy falls in the read's cycle; the split has not been run again. The 50 MHz power at tt from these runs (247.2 uW) equals the figure of the CI run of ed696e6 for the same schedule.
 
-The 246.8 uW row joins the drawn tiles' extractions through the typed core level, whose wires between tiles are estimates; no CI bench runs the drawn core's flat extraction yet (`core_layout` in `signoff/pending`).
+The 247.4 uW row joins the drawn tiles' extractions through the typed core level, whose wires between tiles are estimates; no CI bench runs the drawn core's flat extraction yet (`core_layout` in `signoff/pending`).
 
 The highest mean power is at ff, 105 C, 1.98 V (313 uW). The specification's 250 uW limit applies at typical only.
 

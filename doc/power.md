@@ -64,6 +64,7 @@ Moving the data latches into the write row removed 16 DL lines of 64 um, but PRE
 | The same with the feet on WDEN | 237.5 |
 | Write column and replica column drawn and listed, RWLD driver twice a row driver | 252.4 |
 | Wire estimates between the control block and the drawn tiles counted once (PRED, PREDB and WDEN lost the run along the write row, WWLEN and RWLEN the run up the rows), SAE_RAW's run added, sense tile redrawn (commit acf79b5) | 246.8 |
+| Write column's left-edge diffusion and tap 0.125 um from the edge and its tap strip 0.13 um from the bottom edge (commit 1a85eb5, `macro_power` in its CI run) | 247.4 |
 
 Drawing the write column and the replica cost about 9 uW on their own, the extraction penalty that the plan's review warned about, and the estimates in the control block had counted the runs along the write row and up the row tiles a second time. `macro_power` at tt on the same tree gave 246.78 uW (`signoff sim signoff/jervale.toml macro_power --corner tt`, 02:36 UTC), the same as the split.
 
@@ -80,4 +81,4 @@ At commit acf79b5, every tile but the control block, predecoders and dummy wordl
 | Decoder | 4.4 |
 | Total | 246.8 |
 
-The 200 uW goal is not met, and on these netlists, with wire estimates between the tiles, the margin under the 250 uW limit is 3.2 uW; the drawn core's flat extraction is not in this split (`core_layout` in `signoff/pending`). The columns (115 uW) and the SAE buffer (about 20 uW) are most of what is left, and both are set by the sense amplifier. The next lever is SAE itself: with the drawn replica a read of 0 keeps a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs, so SAE, and with it the end of RWL, could come about a third sooner, which would shorten the swing of every RBL reading 0.
+The 200 uW goal is not met, and on the netlists of commit 1a85eb5, with wire estimates between the tiles, the margin under the 250 uW limit is 2.6 uW (247.42 uW in its CI run); the split above is of commit acf79b5, and the drawn core's flat extraction is in neither (`core_layout` in `signoff/pending`). The columns (115 uW) and the SAE buffer (about 20 uW) are most of what is left, and both are set by the sense amplifier. The next lever is SAE itself: with the drawn replica a read of 0 keeps a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs, so SAE, and with it the end of RWL, could come about a third sooner, which would shorten the swing of every RBL reading 0.
