@@ -41,7 +41,7 @@ layout: FORCE
 
 # the kit's implant enclosure (nsd.5a, psd.5a) and p+ tap to n-well (diff/tap.11) rules, which
 # signoff's decks leave out, on every drawn tile and the core
-DRAWN_GDS := $(foreach cell,jervale_column jervale_rowtile jervale_wcol jervale_replica jervale_core,build/gds/$(cell).gds)
+DRAWN_GDS := $(patsubst signoff/%.toml,build/gds/%.gds,$(TILE_CONFIGS))
 
 implants: layout
 	$(LAYOUT_PYTHON) layout/implant_check.py $(DRAWN_GDS)

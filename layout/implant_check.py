@@ -23,6 +23,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tech import DIFF, NSDM, NWELL, PSDM, TAP  # noqa: E402
 
+# the kit's figures, kept apart from tech.py's drawing values so that a change to a drawing can't move the bar
 IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a
 PTAP_NWELL_SPACE = 0.13    # diff/tap.11
 RULES = ("nsd.5a", "psd.5a", "diff/tap.11")
@@ -52,11 +53,11 @@ def _centres(region, dbu):
 def violations(layout, cell):
     """{rule: [DPoint, ...]} for the three rules on cell, flattened"""
     dbu = layout.dbu
-    difftap = (_flat(layout, cell, DIFF) + _flat(layout, cell, TAP)).merged()
+    tap = _flat(layout, cell, TAP)
+    difftap = (_flat(layout, cell, DIFF) + tap).merged()
     if difftap.is_empty():
         raise InputError(f"{cell.name} holds no diffusion or tap")
-    nsdm, psdm = _flat(layout, cell, NSDM), _flat(layout, cell, PSDM)
-    nwell, tap = _flat(layout, cell, NWELL), _flat(layout, cell, TAP)
+    nsdm, psdm, nwell = _flat(layout, cell, NSDM), _flat(layout, cell, PSDM), _flat(layout, cell, NWELL)
 
     enclosure = round(IMPLANT_ENCLOSURE / dbu)
     found = {
