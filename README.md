@@ -69,7 +69,7 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 Run: whole CI (.ci/run) on a clean clone of commit 1a85eb5 with an empty HOME, 2026-12-27, 8 cores, 67.7 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
-Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). Signoff's decks leave out three of the kit's rules, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` finds none of them broken in these tiles or the core in the CI run below. The array core assembled from the tiles (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 247.4 uW at tt on the drawn tiles' extractions joined by the typed core level, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
+Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). Signoff's decks leave out three of the kit's rules, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` finds none of them broken in these tiles or the core in the CI run below. The array core assembled from the tiles (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 247.4 uW at tt on the drawn tiles' extractions joined by the typed core level in the CI run below, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
 
 ## Known limitations
 
