@@ -127,6 +127,10 @@ CqB QB 0 10f
 + v(xsa_load12.qi)=0 v(xsa_load12.qib)={vdd}
 + v(xsa_load13.qi)=0 v(xsa_load13.qib)={vdd}
 
+* KLU: with the default sparse solver the transient operating point of this
+* deck needs true gmin stepping, at several times the cost of the transient.
+.options klu
+
 .control
 save v(VDD) v(RWL15) v(QA) v(QB) v(RBLA) v(RBLB) v(SAE) v(VREF) v(SAE_RAW)
 tran 10p 20n

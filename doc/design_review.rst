@@ -16,7 +16,8 @@ layouts and records of commit 281ad10, row 31 was met while the power
 levers were measured, row 32 concerns datasheet statements that the
 current netlists no longer bear out, and row 33 comes from a run of the kit's
 implant and tap rules, which signoff's decks leave out, on the landed tiles
-and core.
+and core. Row 34 comes from a CI run on another machine in which a planted
+fault's rerun of a bench ran past its time-out.
 
 .. list-table::
    :header-rows: 1
@@ -392,3 +393,13 @@ and core.
        the bottom edge.
      - ``make implants`` (``layout/implant_check.py``) on every tile and the
        core, in ``make test``; its tests in ``tests/test_implant_check.py``.
+   * - 34
+     - ``model_check`` took about 10 minutes a corner (52.9 run minutes for
+       the five in the CI run of 1a85eb5) against its 15-minute time-out, and in a CI run on a slower machine the SAE buffer fault's
+       rerun at fs did not finish, so the fault check failed. With the sparse
+       solver the read-path decks spent most of their time in true gmin
+       stepping at the transient operating point.
+     - moderate
+     - Every ``model_check`` deck and ``benches/read_access.sp`` use KLU
+       (``.options klu``); the bench takes 3.2 CPU minutes at tt.
+     - The README's table of runs and run minutes, from the last CI run.

@@ -34,6 +34,9 @@ Xrep ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOFF ROWOF
 + v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0 v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 + v(xcol.xsense.qi)={vdd} v(xcol.xsense.qib)=0
 
+* KLU, as in the other decks of this bench
+.options klu
+
 .control
 save v(RAMP) i(Vcolumn) i(Vreplica)
 tran 5p 5n

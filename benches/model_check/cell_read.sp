@@ -13,6 +13,9 @@ Xpre RBLK VDD VDD 0 jervale_rblpre
 * replica inverter
 Xdetect RBL TRIP VDD 0 jervale_repinv
 
+* KLU, as in the other decks of this bench
+.options klu
+
 .control
 dc Vsweep 0 @vdd@ 2m
 set wr_singlescale

@@ -103,6 +103,9 @@ Xwcol15 D15 PRED PREDB WDEN WBL15 WBLB15 VPER 0 jervale_wcol
 + v(xwcol8.dx)={vdd} v(xwcol9.dx)={vdd} v(xwcol10.dx)={vdd} v(xwcol11.dx)={vdd}
 + v(xwcol12.dx)={vdd} v(xwcol13.dx)={vdd} v(xwcol14.dx)={vdd} v(xwcol15.dx)={vdd}
 
+* KLU, as in the other decks of this bench
+.options klu
+
 * idle currents are taken from a transient, averaged over its last 10 ns
 .control
 save i(Vcell0) i(Vcell1) i(Vtied) i(Vreplica) i(Vrblpre) i(Vsense0) i(Vsense1) i(Vrepinv) i(Vperiphery)

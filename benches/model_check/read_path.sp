@@ -112,6 +112,10 @@ Xsa_load13 VDD VREF SAE q_load13 VDD 0 jervale_sense
 + v(xsa_load0.qi)=0 v(xsa_load0.qib)={vdd} v(xsa_load1.qi)=0 v(xsa_load1.qib)={vdd} v(xsa_load2.qi)=0 v(xsa_load2.qib)={vdd} v(xsa_load3.qi)=0 v(xsa_load3.qib)={vdd} v(xsa_load4.qi)=0 v(xsa_load4.qib)={vdd} v(xsa_load5.qi)=0 v(xsa_load5.qib)={vdd} v(xsa_load6.qi)=0 v(xsa_load6.qib)={vdd}
 + v(xsa_load7.qi)=0 v(xsa_load7.qib)={vdd} v(xsa_load8.qi)=0 v(xsa_load8.qib)={vdd} v(xsa_load9.qi)=0 v(xsa_load9.qib)={vdd} v(xsa_load10.qi)=0 v(xsa_load10.qib)={vdd} v(xsa_load11.qi)=0 v(xsa_load11.qib)={vdd} v(xsa_load12.qi)=0 v(xsa_load12.qib)={vdd} v(xsa_load13.qi)=0 v(xsa_load13.qib)={vdd}
 
+* KLU: with the default sparse solver the transient operating point of this
+* deck needs true gmin stepping, at several times the cost of the transient.
+.options klu
+
 .control
 save v(VDD) v(CLK) v(RWL15) v(xrep.rblr) v(SAE) v(Q1) v(Q0)
 tran 10p 20n

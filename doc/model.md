@@ -74,7 +74,7 @@ The replica netlist holds 18 cells (16 load cells and 2 discharging cells), so t
 
 ## How model_check gets them
 
-`benches/model_check/run.py` is a command bench. At each corner it writes its decks into the run folder, each including the corner's header, the bench's netlist (the column extracted from its layout, every other block its schematic) and the replica level by absolute path. It then runs them one at a time in ngspice:
+`benches/model_check/run.py` is a command bench. At each corner it writes its decks into the run folder, each including the corner's header, the bench's netlist (the column, row tile, write column and replica extracted from their layouts, every other block its schematic) and the replica level by absolute path. It then runs them one at a time in ngspice, each with the KLU solver (`.options klu`), with which the read-path decks find their transient operating point in a few hundred iterations instead of over a thousand:
 
 1. Cell read (DC). RBL is swept from 0 to VDD against a cell storing 0 with its read wordline high, against a precharge and keeper set, and into the replica inverter. The harmonic mean of the cell current over the replica swing is the current that gives the right discharge time on a fixed capacitance.
 2. Bitline charge (transient). A 0.5 ns ramp from VDD to the trip point and back drives the extracted column's RBL port and the replica's inner RBL. Half the difference of the two charges over the swing is the capacitance, and the keeper's share cancels.
