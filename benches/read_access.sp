@@ -43,6 +43,14 @@ Rrbl_load rbl_load VDD 1k
 Crwl_run RWL15 0 11.2f  $ wire estimate: 14 cells of 4 um at 0.2 fF/um
 Cwwl_run WWL15 0 11.2f  $ wire estimate: 14 cells of 4 um at 0.2 fF/um
 
+* These cells store 1, so their read pull-downs are off; RWL15 to SAE is then a
+* few ps longer than with every cell storing 0, and so is the access time.
+* Without this line their state was the solver's choice.
+.ic v(xload0.q)={vdd} v(xload0.qb)=0 v(xload1.q)={vdd} v(xload1.qb)=0 v(xload2.q)={vdd} v(xload2.qb)=0 v(xload3.q)={vdd} v(xload3.qb)=0
++ v(xload4.q)={vdd} v(xload4.qb)=0 v(xload5.q)={vdd} v(xload5.qb)=0 v(xload6.q)={vdd} v(xload6.qb)=0 v(xload7.q)={vdd} v(xload7.qb)=0
++ v(xload8.q)={vdd} v(xload8.qb)=0 v(xload9.q)={vdd} v(xload9.qb)=0 v(xload10.q)={vdd} v(xload10.qb)=0 v(xload11.q)={vdd} v(xload11.qb)=0
++ v(xload12.q)={vdd} v(xload12.qb)=0 v(xload13.q)={vdd} v(xload13.qb)=0
+
 * idle rows and write bitlines
 Rrow_off ROWOFF 0 1k
 Rwbl WBL VDD 1k
@@ -127,8 +135,19 @@ CqB QB 0 10f
 + v(xsa_load12.qi)=0 v(xsa_load12.qib)={vdd}
 + v(xsa_load13.qi)=0 v(xsa_load13.qib)={vdd}
 
-* KLU: with the default sparse solver the transient operating point of this
-* deck needs true gmin stepping, at several times the cost of the transient.
+* precharge state of the control block and the replica
+* With CLK low the control block holds precharge and the replica bitline is high,
+* its only DC solution. Started from zero, the operating point needed gmin stepping
+* at most corners, and at fs true gmin stepping (about 2,000 iterations); there,
+* from these guesses, direct iteration converged in under 200. A nodeset only guides
+* the first iterations, so the operating point is the same one.
+.nodeset v(xctrl.ph)={vdd} v(pchb)=0 v(xwlend.doff)={vdd} v(xwlend.doffb)=0
+.nodeset v(wloff)={vdd} v(xctrl.wloffb)=0
+.nodeset v(xctrl.saeq)=0 v(xctrl.saeqb)={vdd} v(xctrl.saex)=0 v(xctrl.saexb)={vdd} v(sae)=0
+.nodeset v(sae_raw)=0 v(xrep.rblr)={vdd} v(rwld)=0 v(rwlen)=0 v(wwlen)=0 v(rwl15)=0 v(wwl15)=0
+
+* KLU: the default sparse solver took several times as many iterations to find the
+* operating point, and more time for each.
 .options klu
 
 .control

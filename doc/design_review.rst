@@ -17,7 +17,8 @@ levers were measured, row 32 concerns datasheet statements that the
 current netlists no longer bear out, and row 33 comes from a run of the kit's
 implant and tap rules, which signoff's decks leave out, on the landed tiles
 and core. Row 34 comes from a CI run on another machine in which a planted
-fault's rerun of a bench ran past its time-out.
+fault's rerun of a bench ran past its time-out, and row 35 was met while
+that bench's operating point was sped up.
 
 .. list-table::
    :header-rows: 1
@@ -401,5 +402,18 @@ fault's rerun of a bench ran past its time-out.
        stepping at the transient operating point.
      - moderate
      - Every ``model_check`` deck and ``benches/read_access.sp`` use KLU
-       (``.options klu``); the bench takes 3.2 CPU minutes at tt.
+       (``.options klu``), and the read-path and read-access decks give the
+       control block's and replica's precharge state as ``.nodeset`` guesses;
+       the bench takes about 3 minutes at tt.
      - The README's table of runs and run minutes, from the last CI run.
+   * - 35
+     - The 14 (``read_access``) and 16 (``model_check``) other cells of row 15
+       had no stored value, so the operating point chose it: storing 1 at ss
+       105 C, storing 0 at tt and fs -40 C, and the access time moved by 4 to
+       6 ps between the two.
+     - moderate
+     - Both decks set these cells to store 1 with ``.ic``, the state with the
+       longer access time. ``read0_weak_factor`` is 5 to 8 % lower with them
+       storing 0, still above 1.7; that state is not run in CI.
+     - ``benches/read_access.sp`` and ``benches/model_check/read_path.sp``;
+       the scratch runs in ``doc/failures/read_access_load_state.md``.

@@ -74,11 +74,11 @@ The replica netlist holds 18 cells (16 load cells and 2 discharging cells), so t
 
 ## How model_check gets them
 
-`benches/model_check/run.py` is a command bench. At each corner it writes its decks into the run folder, each including the corner's header, the bench's netlist (the column, row tile, write column and replica extracted from their layouts, every other block its schematic) and the replica level by absolute path. It then runs them one at a time in ngspice, each with the KLU solver (`.options klu`), with which the read-path decks find their transient operating point in a few hundred iterations instead of over a thousand:
+`benches/model_check/run.py` is a command bench. At each corner it writes its decks into the run folder, each including the corner's header, the bench's netlist (the column, row tile, write column and replica extracted from their layouts, every other block its schematic) and the replica level by absolute path. It then runs them one at a time in ngspice, each with the KLU solver (`.options klu`). The read-path deck and the `read_access` deck also give the precharge state of the control block and the replica as `.nodeset` guesses; from them, in the runs at tt and at fs (2026-12-27), the transient operating point converged by direct iteration, where without them it took gmin stepping:
 
 1. Cell read (DC). RBL is swept from 0 to VDD against a cell storing 0 with its read wordline high, against a precharge and keeper set, and into the replica inverter. The harmonic mean of the cell current over the replica swing is the current that gives the right discharge time on a fixed capacitance.
 2. Bitline charge (transient). A 0.5 ns ramp from VDD to the trip point and back drives the extracted column's RBL port and the replica's inner RBL. Half the difference of the two charges over the swing is the capacitance, and the keeper's share cancels.
-3. Read path (transient). This is the circuit of the `read_access` bench with the other 15 row drivers added on the wordline enables, as in the macro, where each of the two extracted columns has every row off. Column 0's selected cell is replaced by a sink of `i_cell_read_ua` that switches on as RWL15 passes half swing, so the sense amplifier sees the discharge that the model assumes. Column 1 stays at VDD.
+3. Read path (transient). This is the circuit of the `read_access` bench with the other 15 row drivers added on the wordline enables, as in the macro, where each of the two extracted columns has every row off. Column 0's selected cell is replaced by a sink of `i_cell_read_ua` that switches on as RWL15 passes half swing, so the sense amplifier sees the discharge that the model assumes. Column 1 stays at VDD. The other cells of row 15 store 1, as in `read_access`.
 4. Leakage (transient, 60 ns). Each block has a supply of its own, and the current is averaged over the last 10 ns.
 
 The bench writes the parameter file, runs `benches/model_check/model_tb.sv` with the model (a write of 00FF and FF00, then reads of both words, so every bit moves), and runs the `read_access` circuit on transistors. It prints `access_error_pct` (the difference between the model's and the transistors' access times over the transistors' access time), the model's access, CLK to Q, Q hold and leakage figures, the transistors' access time, and every parameter as `param_NAME`. Any failed simulation, a missing figure or a model run that stops makes the command exit non-zero.
