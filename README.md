@@ -35,15 +35,15 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back by the whole macro, 512 bit reads | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and inverse written and read back by the whole macro, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | met on the schematic |
-| Read access time, stretch goal | at most 3.5 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | met on the schematic (stretch) |
+| Read access time, read wordline at half swing to valid sense output | at most 5 | 3.434 | ns | ss temp=105 | 1.391 | 3.434 | met on the schematic |
+| Read access time, stretch goal | at most 3.5 | 3.434 | ns | ss temp=105 | 1.391 | 3.434 | met on the schematic (stretch) |
 | Hold static noise margin at 1.62 V, mean minus three sigma, schematic cell | at least 200 | 466.81 | mV | sf temp=-40 vdd=1.62, 3sigma of 30 samples | 466.81 | 634.5 | met on the schematic |
 | Write margin, write-bitline voltage that flips the cell, mean minus three sigma, schematic cell | at least 150 | 560.48 | mV | fs temp=-40 vdd=1.62, 3sigma of 30 samples | 560.48 | 1264.4 | met on the schematic |
 | Sense-amplifier input offset sigma, no trim, extracted column | at most 10 | 6.0294 | mV | ff, sigma of 30 samples | 5.1819 | 6.0294 | met |
 | Standby leakage of the array per bit, bitlines precharged, wordlines low | at most 3 | 0.49856 | nA | ff | 0.49856 | 0.49856 | met on the schematic |
 | Standby leakage of the array per bit, stretch goal | at most 1.5 | 0.49856 | nA | ff | 0.49856 | 0.49856 | met on the schematic (stretch) |
 | Supply power, alternating reads and writes at 50 MHz | at most 250 | 247.42 | uW | tt | 247.42 | 247.42 | met on the schematic |
-| Model access time against the transistors' at the same corner | at most 10 | 0.95227 | % | ff | 0.14858 | 0.95227 | met on the schematic |
+| Model access time against the transistors' at the same corner | at most 10 | 0.84582 | % | tt | 0.01149 | 0.84582 | met on the schematic |
 | March C- controller, self-checking testbench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd, routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -53,20 +53,20 @@ The column (16 cells, the dummy cell, precharge and keeper, and the sense amplif
 | SAE rises exactly once in a read cycle | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | Self-timed write wordline pulse at half swing, inside the high phase | at most 5 | 4.433 | ns | sf | 2.768 | 4.433 | met on the schematic |
 | The four cells written through the control block and drivers hold their data | at least 4 | 4 | cells | tt | 4 | 4 | met on the schematic |
-| How many times slower than the replica a data cell may discharge and still lie 75 mV (six sigmas at the 10 mV limit and 15 mV of mean offset) below VREF at SAE | at least 1.7 | 3.035 | x | fs temp=105 | 3.035 | 4.17 | met on the schematic |
+| How many times slower than the replica a data cell may discharge and still lie 75 mV (six sigmas at the 10 mV limit and 15 mV of mean offset) below VREF at SAE | at least 1.7 | 3.035 | x | fs temp=105 | 3.035 | 4.227 | met on the schematic |
 | SAE at half swing to the later of a read of 1 and a read of 0 valid at Q | at most 1 | 2.519 | ns | ss temp=105 | 0.9619 | 2.519 | missed on the schematic |
 | Sense-amplifier input offset, mean of 30 samples, on the column's own RBL | at least -15, at most 15 | 5.7729 | mV | ff, mean of 30 samples | -4.1827 | 5.7729 | met |
 | VREF away from its settled level as the second of two reads 20 ns apart fires SAE, worse of an all-0 and an all-1 first word | at most 2 | 2.232 | mV | ff | 1.571 | 2.232 | missed on the schematic |
 | Both words of each back-to-back pair read right, 64 bit reads | at least 64 | 64 | bits | tt | 64 | 64 | met on the schematic |
 | Standby current of the whole macro per bit, clock stopped, checkerboard stored | at most 3 | 0.30764 | nA | ff | 0.30764 | 0.30764 | met on the schematic |
-| Standby leakage per bit in the timed model, summed from the block runs at the corner | at most 3 | 0.5037 | nA | sf | 0.015578 | 0.5037 | met on the schematic |
+| Standby leakage per bit in the timed model, summed from the block runs at the corner | at most 3 | 0.50371 | nA | sf | 0.015581 | 0.50371 | met on the schematic |
 | One selected cell's read current over the keeper's, RBL at VREF, every sample | at least 5 | 22.358 | x | fs sample 22 | 22.358 | 46.896 | met on the schematic |
 | One selected cell's read current over the keeper's, RBL at VREF, mean minus three sigma | at least 2 | 20.657 | x | fs, 3sigma of 30 samples | 20.657 | 48.838 | met on the schematic |
 | RBL held by the keeper against 17 cells storing 0, precharge off, above VREF plus the 75 mV sense margin, every sample | at least 0 | 248.16 | mV | sf sample 10 | 248.16 | 320.8 | met on the schematic |
 | Supply power, alternating reads and writes at 50 MHz, goal for the drawn macro | at most 200 | 247.42 | uW | tt | 247.42 | 247.42 | missed on the schematic (stretch) |
-| Read access time, goal for the drawn macro | at most 3 | 3.434 | ns | ss temp=105 | 1.392 | 3.434 | missed on the schematic (stretch) |
+| Read access time, goal for the drawn macro | at most 3 | 3.434 | ns | ss temp=105 | 1.391 | 3.434 | missed on the schematic (stretch) |
 
-Run: whole CI (.ci/run) on a clean clone of commit 1a85eb5 with an empty HOME, 2026-12-27, 8 cores, 67.7 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
+Run: whole CI (.ci/run) on a clean clone of commit 7fb5ecc with an empty HOME, 2026-12-27, 8 cores, 61.9 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- results end -->
 
 Every drawn tile passes its own configuration, with zero DRC errors in KLayout and Magic, an LVS match and one row at every corner: the column (`signoff/jervale_column.toml`, a 1 and a 0 read through its own precharge and sense amplifier, with its layout fault caught), the row tile (`jervale_rowtile.toml`, four wordline cases, with its layout fault caught), the write column (`jervale_wcol.toml`, a 1 and a 0 written through its latch) and the replica column (`jervale_replica.toml`, RWLD to SAE_RAW within 0.1 to 1.6 ns). Signoff's decks leave out three of the kit's rules, implant enclosure of diffusion and tap (nsd.5a, psd.5a) and p+ tap to n-well space (diff/tap.11); `make implants` finds none of them broken in these tiles or the core in the CI run below. The array core assembled from the tiles (`jervale_core.toml`, 73.70 x 106.05 um) passes DRC, LVS and a write and read of two words with opposite data at every corner, but the whole-macro rows do not simulate its flat extraction yet (`signoff/pending`, `core_layout`). In `signoff/jervale.toml` the timed model agrees with the transistors' access time within 1.0 % at every corner (`doc/model.md`), the March C- self-test controller passes its testbench around the model, its reset test and the stock OpenROAD flow (`doc/bist.md`), and the three planted faults are caught. Supply power is 247.4 uW at tt on the drawn tiles' extractions joined by the typed core level in the CI run below, under the 250 uW limit and over the 200 uW goal (`doc/power.md`); on the drawn core's flat extraction supply power at tt is over the 250 uW limit (failing), and no bench of CI runs that netlist yet (`core_layout`). Two rows are still missed, `sae_to_q` (2.52 ns at ss 105 C) and `vref_recovery` (2.23 mV at ff, 2.12 mV at fs), after the attempts recorded in `doc/sae_to_q_attempts.md` and `doc/failures/vref_layout_coupling.md`. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN and nothing is signed off yet. Design findings that fail no row are listed under Known limitations below.
@@ -78,6 +78,7 @@ These findings fail no row and are not mended yet.
 - A column reading 0 still discharges RBL most of the way to ground before RWL ends. Ending RWL sooner was measured and bought nothing (`doc/power.md`), because RBL is already near 0.4 V when SAE rises. Firing SAE sooner would help both energy and access: with the drawn replica a read of 0 keeps a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs.
 - The sense amplifier tile is two column pitches wide (7.2 um), so the core holds its amplifiers in two rows, even and odd columns.
 - The model's CLK to valid Q at ss, -40 C is 3.838 ns against 4.02 ns from the whole macro on transistors (`doc/characterisation.md`). Carrying all 16 row drivers on the enables closed a third of the gap, and the rest is not traced. The row `model_agreement` judges access from RWL, which agrees within 1.0 % (run below). The CLK to Q figures are from the netlists before the periphery tiles were drawn.
+- `read_access` and `model_check` run the other cells of row 15 storing 1, the state with the longer access time. With them storing 0, `read0_weak_factor` is 5 to 8 % lower (2.96 against 3.10 at ss 105 C, in scratch copies of the signoff decks), still above the row's 1.7; CI does not run that state (`doc/failures/read_access_load_state.md`).
 
 ## Pins
 
@@ -168,29 +169,29 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 20.1 to 22.2 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (18.8 minutes), the SAE buffer fault reruns `model_check` at every corner (36.8 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 14.0 run minutes, the core's bench 12.2 of them. All runs together come to about 380 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 380 it needs about 190 minutes of runs). The same 1,236 bench runs took 174.0 run minutes, 1.78 times fewer, in the clean-clone run of commit c04b9bc on 2026-12-26; the two commits differ in the write column's layout by edges of 5 to 35 nm, and what slowed this run was not measured. The whole of `.ci/run` took 67.7 minutes, over the 45 that CI aims at.
+CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 20.9 to 23.1 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (20.2 minutes), the SAE buffer fault reruns `model_check` at every corner (12.6 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 13.4 run minutes, the core's bench 11.5 of them. All runs together come to about 300 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 300 it needs about 150 minutes of runs). `model_check` and `read_access` now run with KLU and start from the precharge state (`doc/failures/model_check_runtime.md`): they took 13.5 and 14.6 run minutes here, against 52.9 and 27.9 in the clean-clone run of commit 1a85eb5. In that run every bench took 1.6 to 2.4 times as long as in the run of commit c04b9bc on 2026-12-26, `hold_snm` on the bit cell alone and `bist_flow` in OpenROAD as much as the rest, so what slowed it lay outside the decks; it was not measured further. At most six whole-macro runs went side by side (the five `macro_rw` runs and `macro_power`), and the machine's used memory, read from `free` every 10 s through the whole run, peaked at 21.3 GB of 23.5 GB. The whole of `.ci/run` took 61.9 minutes, over the 45 that CI aims at.
 
 <!-- budget begin -->
 | Bench | Runs | Run minutes |
 |---|---|---|
-| macro_rw | 5 | 105.1 |
-| model_check | 5 | 52.9 |
-| ctrl_timing | 5 | 34.8 |
-| sense_offset | 150 | 31.0 |
-| read_access | 10 | 27.9 |
-| vref_recovery | 5 | 24.6 |
-| write_margin | 600 | 7.2 |
-| macro_standby | 1 | 6.1 |
-| macro_power | 1 | 5.8 |
-| keeper_contention | 150 | 5.5 |
-| bist_flow | 1 | 4.4 |
-| hold_snm | 300 | 3.0 |
-| array_leakage | 1 | 2.2 |
-| bist_bench | 1 | 0.1 |
+| macro_rw | 5 | 109.8 |
+| ctrl_timing | 5 | 31.9 |
+| sense_offset | 150 | 29.7 |
+| vref_recovery | 5 | 22.8 |
+| read_access | 10 | 14.6 |
+| model_check | 5 | 13.5 |
+| write_margin | 600 | 6.8 |
+| keeper_contention | 150 | 6.1 |
+| macro_power | 1 | 5.6 |
+| macro_standby | 1 | 5.4 |
+| bist_flow | 1 | 4.1 |
+| hold_snm | 300 | 3.4 |
+| array_leakage | 1 | 2.3 |
+| bist_bench | 1 | 0.0 |
 | bist_reset | 1 | 0.0 |
-| all benches | 1236 | 310.5 |
-| check spec, wall clock | | 41.1 |
-| check faults, wall clock | | 21.0 |
+| all benches | 1236 | 256.1 |
+| check spec, wall clock | | 35.0 |
+| check faults, wall clock | | 20.4 |
 
-Run: whole CI (.ci/run) on a clean clone of commit 1a85eb5 with an empty HOME, 2026-12-27, 8 cores, 67.7 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
+Run: whole CI (.ci/run) on a clean clone of commit 7fb5ecc with an empty HOME, 2026-12-27, 8 cores, 61.9 minutes, SIGNOFF PASS for the five tile and core configurations and SIGNOFF OPEN for signoff/jervale.toml.
 <!-- budget end -->
