@@ -74,7 +74,7 @@ The replica netlist holds 18 cells (16 load cells and 2 discharging cells), so t
 
 ## How model_check gets them
 
-`benches/model_check/run.py` is a command bench. At each corner it writes its decks into the run folder, each including the corner's header, the bench's netlist (the column, row tile, write column and replica extracted from their layouts, every other block its schematic) and the replica level by absolute path. It then runs them one at a time in ngspice, each with the KLU solver (`.options klu`). The read-path deck and the `read_access` deck also give the precharge state of the control block and the replica as `.nodeset` guesses; from them, in the runs at tt and at fs (2026-12-27), the transient operating point converged by direct iteration, where without them it took gmin stepping:
+`benches/model_check/run.py` is a command bench. At each corner it writes its decks into the run folder, each including the corner's header, the bench's netlist (the column, row tile, write column and replica extracted from their layouts, every other block its schematic) and the replica level by absolute path. It then runs them one at a time in ngspice, each with the KLU solver (`.options klu`). The read-path deck and the `read_access` deck also give the precharge state of the control block and the replica as `.nodeset` guesses; in the clean-clone CI run of 7fb5ecc both decks found their transient operating point by direct iteration at tt, ss, ff and fs and by dynamic gmin stepping at sf, where without the guesses they had taken gmin stepping at most corners and true gmin stepping at fs:
 
 1. Cell read (DC). RBL is swept from 0 to VDD against a cell storing 0 with its read wordline high, against a precharge and keeper set, and into the replica inverter. The harmonic mean of the cell current over the replica swing is the current that gives the right discharge time on a fixed capacitance.
 2. Bitline charge (transient). A 0.5 ns ramp from VDD to the trip point and back drives the extracted column's RBL port and the replica's inner RBL. Half the difference of the two charges over the swing is the capacitance, and the keeper's share cancels.
