@@ -409,11 +409,11 @@ that bench's operating point was sped up.
    * - 35
      - The 14 (``read_access``) and 16 (``model_check``) other cells of row 15
        had no stored value, so the operating point chose it: storing 1 at ss
-       105 C, storing 0 at tt and fs -40 C, and the access time moved by 4 to
-       6 ps between the two.
+       105 C, storing 0 at tt and fs -40 C, and the access time moved by 3.7 to
+       6.4 ps between the two.
      - moderate
      - Both decks set these cells to store 1 with ``.ic``, the state with the
-       longer access time. ``read0_weak_factor`` is 5 to 8 % lower with them
+       longer access time. ``read0_weak_factor`` is 4.6 to 7.5 % lower with them
        storing 0, still above 1.7; that state is not run in CI.
      - ``benches/read_access.sp`` and ``benches/model_check/read_path.sp``;
        the scratch runs in ``doc/failures/read_access_load_state.md``.

@@ -78,7 +78,7 @@ These findings fail no row and are not mended yet.
 - A column reading 0 still discharges RBL most of the way to ground before RWL ends. Ending RWL sooner was measured and bought nothing (`doc/power.md`), because RBL is already near 0.4 V when SAE rises. Firing SAE sooner would help both energy and access: with the drawn replica a read of 0 keeps a weak-cell factor of 3.0 at worst (3.035 at fs, 105 C, in the CI run of 760ad67) against the 1.7 it needs.
 - The sense amplifier tile is two column pitches wide (7.2 um), so the core holds its amplifiers in two rows, even and odd columns.
 - The model's CLK to valid Q at ss, -40 C is 3.838 ns against 4.02 ns from the whole macro on transistors (`doc/characterisation.md`). Carrying all 16 row drivers on the enables closed a third of the gap, and the rest is not traced. The row `model_agreement` judges access from RWL, which agrees within 1.0 % (run below). The CLK to Q figures are from the netlists before the periphery tiles were drawn.
-- `read_access` and `model_check` run the other cells of row 15 storing 1, the state with the longer access time. With them storing 0, `read0_weak_factor` is 5 to 8 % lower (2.96 against 3.10 at ss 105 C, in scratch copies of the signoff decks), still above the row's 1.7; CI does not run that state (`doc/failures/read_access_load_state.md`).
+- `read_access` and `model_check` run the other cells of row 15 storing 1, the state with the longer access time. With them storing 0, `read0_weak_factor` is 4.6 to 7.5 % lower (2.96 against 3.10 at ss 105 C, in scratch copies of the signoff decks), still above the row's 1.7; CI does not run that state (`doc/failures/read_access_load_state.md`).
 
 ## Pins
 

@@ -172,7 +172,7 @@ The margins are taken when SAE reaches half swing (schematic, `benches/read_acce
 
 ## Read access testbench
 
-`benches/read_access.sp` reads row 15 of two columns at once, one storing 1 over fifteen 0s and one storing 0 over fifteen 1s, so leakage from the other cells never helps either read. The row driver, control block and dummy wordline are the real cells, started by one CLK edge with word 15 at the address inputs. Row 15's RWL also carries 14 more cells and their wire, and SAE carries 14 more sense amplifiers, so the loads match a full macro. Those 14 cells start storing 1 (a `.ic` on each), with their read pull-downs off: in scratch copies of the signoff decks at ss 105 C, tt -40 C and fs -40 C this gave a 4 to 6 ps longer access time than with all 14 storing 0, and a `read0_weak_factor` 5 to 8 % higher (3.10 against 2.96 at ss 105 C, 3.72 against 3.44 at tt -40 C, 3.30 against 3.12 at fs -40 C), so the row `read0_weak_cell` is read in the state that is kinder to it, with both states well above its 1.7. Each Q drives 10 fF. The post-processor (`measure/read_access.py`) takes the access time from RWL15 at half swing to the last entry of Q into the 10 % band of its final rail, and fails if either column reads the wrong value.
+`benches/read_access.sp` reads row 15 of two columns at once, one storing 1 over fifteen 0s and one storing 0 over fifteen 1s, so leakage from the other cells never helps either read. The row driver, control block and dummy wordline are the real cells, started by one CLK edge with word 15 at the address inputs. Row 15's RWL also carries 14 more cells and their wire, and SAE carries 14 more sense amplifiers, so the loads match a full macro. Those 14 cells start storing 1 (a `.ic` on each), with their read pull-downs off: in scratch copies of the signoff decks at ss 105 C, tt -40 C and fs -40 C this gave a 3.7 to 6.4 ps longer access time than with all 14 storing 0, and a `read0_weak_factor` 4.8 to 8.0 % higher (3.10 against 2.96 at ss 105 C, 3.72 against 3.44 at tt -40 C, 3.30 against 3.12 at fs -40 C), so the row `read0_weak_cell` is read in the state that is kinder to it, with both states well above its 1.7. Each Q drives 10 fF. The post-processor (`measure/read_access.py`) takes the access time from RWL15 at half swing to the last entry of Q into the 10 % band of its final rail, and fails if either column reads the wrong value.
 
 ## Standby leakage
 
