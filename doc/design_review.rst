@@ -396,8 +396,9 @@ that bench's operating point was sped up.
        core, in ``make test``; its tests in ``tests/test_implant_check.py``.
    * - 34
      - ``model_check`` took about 10 minutes a corner (52.9 run minutes for
-       the five in the CI run of 1a85eb5) against its 15-minute time-out, and in a CI run on a slower machine the SAE buffer fault's
-       rerun at fs did not finish, so the fault check failed. With the sparse
+       the five in the CI run of 1a85eb5) against its 15-minute time-out,
+       and in a CI run on a slower machine the SAE buffer fault's rerun at
+       fs did not finish, so the fault check failed. With the sparse
        solver the read-path decks spent most of their time in true gmin
        stepping at the transient operating point.
      - moderate

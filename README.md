@@ -169,7 +169,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 
 ## CI budget
 
-CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 20.9 to 23.1 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (20.2 minutes), the SAE buffer fault reruns `model_check` at every corner (12.6 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 13.4 run minutes, the core's bench 11.5 of them. All runs together come to about 300 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 300 it needs about 150 minutes of runs). `model_check` and `read_access` now run with KLU and start from the precharge state (`doc/failures/model_check_runtime.md`): they took 13.5 and 14.6 run minutes here, against 52.9 and 27.9 in the clean-clone run of commit 1a85eb5. In that run every bench took 1.6 to 2.4 times as long as in the run of commit c04b9bc on 2026-12-26, `hold_snm` on the bit cell alone and `bist_flow` in OpenROAD as much as the rest, so what slowed it lay outside the decks; it was not measured further. At most six whole-macro runs went side by side (the five `macro_rw` runs and `macro_power`), and the machine's used memory, read from `free` every 10 s through the whole run, peaked at 21.3 GB of 23.5 GB. The whole of `.ci/run` took 61.9 minutes, over the 45 that CI aims at.
+CI runs on 8 cores and aims at 45 minutes. The whole-macro transients are the long pole: in the run below `macro_rw` took 20.9 to 23.1 minutes at each of the five corners, run side by side, on the extracted columns, row tiles, write columns and replica. The table gives each bench's runs and their minutes, from the start and end of each run's log. A deck's run is one single-threaded ngspice process and `model_check` runs its simulations one after another, so these are minutes of one core as long as signoff ran no more runs than cores; `bist_flow` runs OpenROAD on two threads, and `bist_bench` and `bist_reset` take seconds in Icarus. The last two lines are the wall clock of the two checks that simulate. The planted faults rerun their rows: the decoder fault reruns `macro_rw` at tt (20.2 minutes), the SAE buffer fault reruns `model_check` at every corner (12.6 minutes), and the self-test fault reruns `bist_bench` (seconds). The tiles' and the core's configurations took 13.4 run minutes, the core's bench 11.5 of them. All runs together come to about 300 run minutes, over the 180 that would let a 2-core machine finish inside CI's 120 minutes with room to spare (at 300 it needs about 150 minutes of runs). `model_check` and `read_access` now run with KLU and start from the precharge state (`doc/failures/model_check_runtime.md`): they took 13.5 and 14.6 run minutes here, against 52.9 and 27.9 in the clean-clone run of commit 1a85eb5. In that run every bench took 1.6 to 2.4 times as long as in the run of commit c04b9bc on 2026-12-26, `hold_snm` on the bit cell alone and `bist_flow` in OpenROAD as much as the rest, so what slowed it lay outside the decks; it was not measured further. At most six whole-macro runs went side by side (the five `macro_rw` runs and `macro_power`), with `array_leakage` and `model_check` beside them, and the machine's used memory, read from `free` every 10 s through the whole run, peaked at 21.3 GB of 23.5 GB, over CI's 18 GB budget (`ci_memory` in `signoff/pending`). The whole of `.ci/run` took 61.9 minutes, over the 45 that CI aims at.
 
 <!-- budget begin -->
 | Bench | Runs | Run minutes |
